@@ -1,0 +1,35 @@
+Design notes
+============
+
+Failures met while building the first whole circuit, each with its cause and the fix now in
+the design. Figures name the run that gave them. All of them are schematic simulations.
+
+Comparator
+----------
+
+Single-stage preamplifier too slow
+   The first cut was a five-transistor PMOS-input amplifier with a current-mirror load,
+   followed by the regenerative stage. Its high-impedance output sat at ground while the ramp
+   was far below VREF, and after the crossing it had to slew 0.35 V with a current that grew
+   only with the overdrive. The output had moved 70 mV 4 ns after the crossing in a
+   prototype run at tt (ramp of 6.5 mV/ns, 20 uA tail). The fix is a diode-loaded first stage,
+   whose outputs never leave the balance point by much, followed by a second gain stage.
+
+Regenerative stage set the threshold
+   A cross-coupled PMOS pair over two NMOS pull-downs (a DCVS stage) after the second stage
+   switched when node A alone passed a level, not when A and B crossed. With a preamplifier
+   gain of 60 that moved the threshold by +2.3 mV (tt), +7.1 mV (ss_cold) and -5.1 mV
+   (ff_hot) in the ``comparator`` bench. The regenerative stage is now a differential pair
+   whose tail copies both first-stage loads, with cross-coupled and diode PMOS loads, and an
+   output buffer that compares two currents. Its threshold is within 0.07 mV of VREF at the
+   three corners.
+
+Offset against speed
+   With 2 um x 0.5 um loads and mirrors the offset was 2.8 mV sigma at tt (``comparator``
+   bench, 10 samples), because the loads are referred to the input by gm3/gm1 of about 0.5.
+   Loads and mirrors of 8 um x 2 um cut it below 1.3 mV but the larger gate area on D1 and
+   D2 raised the delay at 6.5 mV/ns to 11.9 ns. The tail is now 30 uA, which raises gm1
+   faster than gm3, with 4 um x 2 um loads and 2 um x 2 um mirrors. The offset is 1.41 mV
+   sigma (12 samples at tt) and the delay is 5.0 to 5.4 ns at the three corners. Each
+   comparator draws about 45 uA, above the 40 uA of the plan, and the whole macro stays
+   within the running-current limit.

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand arithmetic against the
+specification, the locked limits and the kit's model files. A second reading of the plan
+added the cases R2-1 and R2-2. Each line gives the failing case, its severity, the fix that
+is now in the design (or the reason for none) and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With every copy of I on VP, VP carried 20 to 30 pF, and a start-up pull of a few uA
+       needed up to 2.4 us at ss_cold. A strong pull released only by BIAS_READY would also
+       lift the current past the detector with VREF at 0 V.
+     - breaks start-up and wake time
+     - VP carries only the matched group. The tails hang on their own line VBP. The kick is
+       at least 20 uA and is released by its own threshold with hysteresis.
+     - ``startup`` bench at every corner from the zero-current state (``ready_ns``), and its
+       VREF = 0 V case (``ready_vref0``)
+   * - DR-2
+     - The sequencer was cleared only by PD, so a lost VREF left CLK_VALID high with no clock,
+       and CLK_VALID started unknown through a supply ramp.
+     - breaks function
+     - The sequencer is cleared asynchronously by PD or a low BIAS_READY.
+     - ``wake`` bench removes VREF while running (``valid_after_vref_loss``)
+   * - DR-3
+     - Holding both capacitors from the NAND latch needed its forbidden state, and one
+       BIAS_READY edge released both inputs, so the first state was random.
+     - erodes wake time
+     - The set input is gated by RUN and the QB gate takes RUN, so the hold forces Q low and
+       QB high. RST1 and RST2 are gates outside the latch that also take the hold.
+     - ``wake`` bench prints ``first_rise_periods``, which must be close to 0.5
+   * - DR-4
+     - With the leg current through the reset switch, a 15 um switch was needed, and its
+       charge started each ramp 4 to 6 mV below 0 V.
+     - breaks model agreement, erodes drift
+     - Each leg is steered into the dump while its capacitor is held, so the 1 um reset
+       switch only discharges.
+     - ``core`` bench prints ``ramp_start_mv`` at each corner, the ``osc`` bench the lowest
+       ramp voltage
+   * - DR-5
+     - Whole-macro decks started with the core live, so a failed operating point left the
+       latch metastable.
+     - rows fail or drift between runs
+     - Every whole-macro deck holds PD high through the operating point and releases it at
+       100 ns.
+     - ``osc``, ``mc`` and ``drift`` fail through their post script when the log shows the
+       transient operating-point fallback
+   * - DR-6
+     - A minimum-size regenerative pair (about 40 mV sigma) behind a preamplifier gain of 20
+       brought 3 sigma of frequency to 2 %.
+     - breaks mismatch spread
+     - The preamplifier has two stages with a DC gain near 60 at every corner.
+     - ``comparator`` bench (``gain_vv``, ``offset_mv``) and the ``comparator_offset`` row
+   * - DR-7
+     - C with its parasitics is 1.59 pF and the delays are several ns, so R sized for
+       2RC = 95 ns lands near 9.5 MHz.
+     - breaks untrimmed frequency
+     - R16 is set after the delays were measured in the whole circuit.
+     - ``osc`` bench, row ``freq_typical``
+   * - DR-8
+     - A trim unit of 1.65 % gave a largest step of 2 % at ss_cold, so half a step plus the
+       model error exceeded the trimmed row.
+     - breaks trimmed frequency
+     - R_u is about 1.45 % of R16.
+     - ``trim`` bench prints the picked code and the step at each corner
+   * - DR-9
+     - At 105 C and 1.08 V the drift terms share a sign and add to about -3.9 %.
+     - erodes drift
+     - The terms are added at each end of the box, and the delays are kept small.
+     - ``drift`` bench at every corner, reference point and the four corners of the box
+   * - DR-10
+     - In power-down every VP-gated long PMOS leaks 0.1 to 0.2 % of its current at ff_hot.
+     - erodes power-down current
+     - Each VP-gated branch has a series switch that opens in PD.
+     - ``pd`` bench at ff_hot
+   * - DR-11
+     - About 67 whole-macro transients at 2 minutes each filled the CI budget.
+     - erodes CI time
+     - A whole-macro transient runs 2.2 us and takes under a minute on one thread. Drift runs
+       five points in CI.
+     - each bench's run time in its log, CI time in the README
+   * - R2-1
+     - BIAS_READY compared the replica with a share of nominal current, so at code 0 on a
+       slow resistor (about 74 % of nominal) a 70 % threshold had almost no margin.
+     - breaks wake-up on untrimmed parts
+     - Both thresholds are set against the lowest legal current, code 0 on a slow resistor,
+       with the detector's own spread.
+     - ``startup`` bench at codes 0, 16 and 31 at every corner
+   * - R2-2
+     - With both comparators tripped the NAND latch gives Q = QB = 1, and with RST gates that
+       release both capacitors the core locks up with both ramps high.
+     - breaks function
+     - RST1 = Q or hold and RST2 = QB or hold, so that state discharges both capacitors and
+       the latch resolves.
+     - ``core`` bench case that starts with both capacitors above VREF (``recovered``)

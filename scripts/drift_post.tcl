@@ -1,0 +1,65 @@
+# Frequency drift over the supply and temperature box, against the first run
+
+source [file join [file dirname [file normalize [info script]]] clock_measure.tcl]
+
+proc fail {message} {
+    puts stderr "drift_post: $message"
+    exit 1
+}
+
+# Largest deviation from the reference, in %, keeping its sign
+proc worst_deviation {reference frequencies} {
+    set worst 0.0
+    foreach frequency $frequencies {
+        set deviation [expr {($frequency / $reference - 1.0) * 100.0}]
+        if {abs($deviation) > abs($worst)} {
+            set worst $deviation
+        }
+    }
+    return $worst
+}
+
+proc main {arguments} {
+    set points {}
+    set window {}
+    foreach {key value} $arguments {
+        switch -- $key {
+            -from - -to - -signal {dict set window $key $value}
+            -point {lappend points $value}
+            default {fail "unknown argument $key"}
+        }
+    }
+    foreach key {-from -to -signal} {
+        if {![dict exists $window $key]} {
+            fail "missing $key"
+        }
+    }
+    if {[llength $points] < 2} {
+        fail "needs a reference point and at least one more (-point NAME:FILE:VDD)"
+    }
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        fail "SIGNOFF_DIR is not set"
+    }
+    set folder $::env(SIGNOFF_DIR)
+    clock_measure::check_operating_point [file join $folder run.log]
+
+    set frequencies {}
+    foreach point $points {
+        lassign [split $point :] name path vdd
+        set result [clock_measure::measure_file [file join $folder $path] [dict get $window -signal] \
+            $vdd [dict get $window -from] [dict get $window -to]]
+        set frequency [dict get $result freq_mhz]
+        puts [format "freq_%s_mhz = %.6g" $name $frequency]
+        lappend frequencies $frequency
+    }
+    set reference [lindex $frequencies 0]
+    set worst [worst_deviation $reference [lrange $frequencies 1 end]]
+    puts [format "deviation_pct = %.6g" [expr {abs($worst)}]]
+    puts [format "deviation_signed_pct = %.6g" $worst]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        fail $message
+    }
+}

@@ -1,0 +1,188 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Tail: six VBP units, 30 uA, for speed at the small overdrive of the ramp} -80 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MT1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=VBP}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=TAIL}
+C {lab_pin.sym} 20 -60 0 1 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -60 0 0 {name=MT2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -90 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 220 -60 0 0 {name=l6 lab=VBP}
+C {lab_pin.sym} 260 -30 0 1 {name=l7 lab=TAIL}
+C {lab_pin.sym} 260 -60 0 1 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -60 0 0 {name=MT3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 -90 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 460 -60 0 0 {name=l10 lab=VBP}
+C {lab_pin.sym} 500 -30 0 1 {name=l11 lab=TAIL}
+C {lab_pin.sym} 500 -60 0 1 {name=l12 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -60 0 0 {name=MT4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -90 0 1 {name=l216 lab=VDD}
+C {lab_pin.sym} 700 -60 0 0 {name=l217 lab=VBP}
+C {lab_pin.sym} 740 -30 0 1 {name=l218 lab=TAIL}
+C {lab_pin.sym} 740 -60 0 1 {name=l219 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -60 0 0 {name=MT5 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -90 0 1 {name=l220 lab=VDD}
+C {lab_pin.sym} 940 -60 0 0 {name=l221 lab=VBP}
+C {lab_pin.sym} 980 -30 0 1 {name=l222 lab=TAIL}
+C {lab_pin.sym} 980 -60 0 1 {name=l223 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -60 0 0 {name=MT6 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -90 0 1 {name=l224 lab=VDD}
+C {lab_pin.sym} 1180 -60 0 0 {name=l225 lab=VBP}
+C {lab_pin.sym} 1220 -30 0 1 {name=l226 lab=TAIL}
+C {lab_pin.sym} 1220 -60 0 1 {name=l227 lab=VDD}
+T {Input quad: units A and B of each side sit on the diagonals. 3x minimum length, 15.6 um2 a side for about 0.7 mV sigma} -80 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=M1A l=0.39u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 150 0 1 {name=l13 lab=TAIL}
+C {lab_pin.sym} -20 180 0 0 {name=l14 lab=INP}
+C {lab_pin.sym} 20 210 0 1 {name=l15 lab=D1}
+C {lab_pin.sym} 20 180 0 1 {name=l16 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 180 0 0 {name=M1B l=0.39u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 150 0 1 {name=l17 lab=TAIL}
+C {lab_pin.sym} 220 180 0 0 {name=l18 lab=INP}
+C {lab_pin.sym} 260 210 0 1 {name=l19 lab=D1}
+C {lab_pin.sym} 260 180 0 1 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 180 0 0 {name=M2A l=0.39u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 150 0 1 {name=l21 lab=TAIL}
+C {lab_pin.sym} 460 180 0 0 {name=l22 lab=INN}
+C {lab_pin.sym} 500 210 0 1 {name=l23 lab=D2}
+C {lab_pin.sym} 500 180 0 1 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 180 0 0 {name=M2B l=0.39u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 150 0 1 {name=l25 lab=TAIL}
+C {lab_pin.sym} 700 180 0 0 {name=l26 lab=INN}
+C {lab_pin.sym} 740 210 0 1 {name=l27 lab=D2}
+C {lab_pin.sym} 740 180 0 1 {name=l28 lab=VDD}
+T {Diode loads keep stage one linear and fast} -80 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l29 lab=D1}
+C {lab_pin.sym} -20 400 0 0 {name=l30 lab=D1}
+C {lab_pin.sym} 20 430 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 400 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 370 0 1 {name=l33 lab=D2}
+C {lab_pin.sym} 220 400 0 0 {name=l34 lab=D2}
+C {lab_pin.sym} 260 430 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 260 400 0 1 {name=l36 lab=VSS}
+T {Stage two: half-size copies of the loads into PMOS mirrors give two high-gain outputs A and B} 400 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=M5A l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 370 0 1 {name=l37 lab=A}
+C {lab_pin.sym} 460 400 0 0 {name=l38 lab=D1}
+C {lab_pin.sym} 500 430 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 500 400 0 1 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=M5B l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 370 0 1 {name=l41 lab=E}
+C {lab_pin.sym} 700 400 0 0 {name=l42 lab=D1}
+C {lab_pin.sym} 740 430 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 740 400 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=M6A l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 370 0 1 {name=l45 lab=F}
+C {lab_pin.sym} 940 400 0 0 {name=l46 lab=D2}
+C {lab_pin.sym} 980 430 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 980 400 0 1 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M6B l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l49 lab=B}
+C {lab_pin.sym} 1180 400 0 0 {name=l50 lab=D2}
+C {lab_pin.sym} 1220 430 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1220 400 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 620 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 590 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 460 620 0 0 {name=l54 lab=F}
+C {lab_pin.sym} 500 650 0 1 {name=l55 lab=F}
+C {lab_pin.sym} 500 620 0 1 {name=l56 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 620 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 590 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 700 620 0 0 {name=l58 lab=F}
+C {lab_pin.sym} 740 650 0 1 {name=l59 lab=A}
+C {lab_pin.sym} 740 620 0 1 {name=l60 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 620 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 590 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 940 620 0 0 {name=l62 lab=E}
+C {lab_pin.sym} 980 650 0 1 {name=l63 lab=E}
+C {lab_pin.sym} 980 620 0 1 {name=l64 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 620 0 0 {name=M10 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 590 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 1180 620 0 0 {name=l66 lab=E}
+C {lab_pin.sym} 1220 650 0 1 {name=l67 lab=B}
+C {lab_pin.sym} 1220 620 0 1 {name=l68 lab=VDD}
+T {Regenerative stage: minimum-size pair with cross-coupled and diode PMOS loads. Its tail copies D1 and D2 together, so it carries a fixed share of the preamplifier tail} 400 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M20 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l69 lab=S}
+C {lab_pin.sym} -20 900 0 0 {name=l70 lab=D1}
+C {lab_pin.sym} 20 930 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 20 900 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 900 0 0 {name=M21 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 870 0 1 {name=l73 lab=S}
+C {lab_pin.sym} 220 900 0 0 {name=l74 lab=D2}
+C {lab_pin.sym} 260 930 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 260 900 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 900 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 870 0 1 {name=l77 lab=R1}
+C {lab_pin.sym} 460 900 0 0 {name=l78 lab=A}
+C {lab_pin.sym} 500 930 0 1 {name=l79 lab=S}
+C {lab_pin.sym} 500 900 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 870 0 1 {name=l81 lab=R2}
+C {lab_pin.sym} 700 900 0 0 {name=l82 lab=B}
+C {lab_pin.sym} 740 930 0 1 {name=l83 lab=S}
+C {lab_pin.sym} 740 900 0 1 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1100 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1070 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 460 1100 0 0 {name=l86 lab=R2}
+C {lab_pin.sym} 500 1130 0 1 {name=l87 lab=R1}
+C {lab_pin.sym} 500 1100 0 1 {name=l88 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1100 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1070 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 700 1100 0 0 {name=l90 lab=R1}
+C {lab_pin.sym} 740 1130 0 1 {name=l91 lab=R2}
+C {lab_pin.sym} 740 1100 0 1 {name=l92 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1100 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1070 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 940 1100 0 0 {name=l94 lab=R1}
+C {lab_pin.sym} 980 1130 0 1 {name=l95 lab=R1}
+C {lab_pin.sym} 980 1100 0 1 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 1180 1100 0 0 {name=l98 lab=R2}
+C {lab_pin.sym} 1220 1130 0 1 {name=l99 lab=R2}
+C {lab_pin.sym} 1220 1100 0 1 {name=l100 lab=VDD}
+T {Output buffer: PMOS pair into an NMOS mirror switches where R1 equals R2, then an inverter} 1400 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 900 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 870 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 1420 900 0 0 {name=l102 lab=R2}
+C {lab_pin.sym} 1460 930 0 1 {name=l103 lab=X}
+C {lab_pin.sym} 1460 900 0 1 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 900 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 870 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 1660 900 0 0 {name=l106 lab=R1}
+C {lab_pin.sym} 1700 930 0 1 {name=l107 lab=Y}
+C {lab_pin.sym} 1700 900 0 1 {name=l108 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1100 0 0 {name=M18 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1070 0 1 {name=l109 lab=X}
+C {lab_pin.sym} 1420 1100 0 0 {name=l110 lab=Y}
+C {lab_pin.sym} 1460 1130 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 1460 1100 0 1 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1100 0 0 {name=M17 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1070 0 1 {name=l113 lab=Y}
+C {lab_pin.sym} 1660 1100 0 0 {name=l114 lab=Y}
+C {lab_pin.sym} 1700 1130 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 1700 1100 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 900 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 870 0 1 {name=l117 lab=VDD}
+C {lab_pin.sym} 1900 900 0 0 {name=l118 lab=X}
+C {lab_pin.sym} 1940 930 0 1 {name=l119 lab=OUT}
+C {lab_pin.sym} 1940 900 0 1 {name=l120 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1100 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1070 0 1 {name=l121 lab=OUT}
+C {lab_pin.sym} 1900 1100 0 0 {name=l122 lab=X}
+C {lab_pin.sym} 1940 1130 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 1940 1100 0 1 {name=l124 lab=VSS}
+C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -270 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -240 0 0 {name=p3 lab=INP}
+C {ipin.sym} -300 -210 0 0 {name=p4 lab=INN}
+C {ipin.sym} -300 -180 0 0 {name=p5 lab=VBP}
+C {opin.sym} -300 -150 0 0 {name=p6 lab=OUT}
