@@ -19,7 +19,8 @@ vramp ramp_src 0 pwl(0 0 20n 0 {20n + 0.36/slope} 0.36 {21n + 0.36/slope} 0)
 rramp ramp_src inp 100
 
 * device under test, loaded by the latch input and a timing capacitor
-xdut vdd 0 inp vref vbp out comparator
+vpd pd 0 0
+xdut vdd 0 inp vref vbp pd out comparator
 xload vdd 0 out 0 vdd 0 q qb rst1 rst2 sr_latch
 xct inp 0 cap_cmim w=32u l=32u m=1
 

@@ -26,7 +26,7 @@ xpd pd pd_n vdrv 0 sg13g2_inv_1
 * blocks: the source device is a diode here, so the legs copy the bench current
 xmirror vdd 0 vp pd rst1 rst2 vp ramp1 ramp2 repl pmos_mirror
 vrepl repl 0 0
-xcore vdd 0 vref vbp ramp1 ramp2 rst1 rst2 cmp1 cmp2 osc_core
+xcore vdd 0 vref vbp pd ramp1 ramp2 rst1 rst2 cmp1 cmp2 osc_core
 xlatch vdd 0 cmp1 cmp2 ready pd q qb rst1 rst2 sr_latch
 xdriver vdd 0 q clk_out clock_driver
 cload clk_out 0 100f
@@ -36,7 +36,7 @@ cload clk_out 0 100f
 .control
 set num_threads=1
 save v(ramp1) v(ramp2) v(rst1) v(clk_out) v(vdd)
-tran 50p 1.2u
+tran 0.2n 1.2u
 let rst_mid = v(rst1) - v(vdd) / 2
 meas tran t_start when rst_mid=0 fall=4
 let t_sample = t_start + 1e-9
@@ -51,5 +51,6 @@ meas tran t_a when clk_mid=0 rise=3
 meas tran t_b when clk_mid=0 rise=8
 let period_ns = (t_b - t_a) / 5 * 1e9
 echo period_ns = $&period_ns
+rusage time
 .endc
 .end

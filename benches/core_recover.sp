@@ -25,7 +25,7 @@ xpd pd pd_n vdrv 0 sg13g2_inv_1
 * blocks
 xmirror vdd 0 vp pd rst1 rst2 vp ramp1 ramp2 repl pmos_mirror
 vrepl repl 0 0
-xcore vdd 0 vref vbp ramp1 ramp2 rst1 rst2 cmp1 cmp2 osc_core
+xcore vdd 0 vref vbp pd ramp1 ramp2 rst1 rst2 cmp1 cmp2 osc_core
 xlatch vdd 0 cmp1 cmp2 ready pd q qb rst1 rst2 sr_latch
 xdriver vdd 0 q clk_out clock_driver
 cload clk_out 0 100f
@@ -38,7 +38,7 @@ cload clk_out 0 100f
 .control
 set num_threads=1
 save v(ramp1) v(ramp2) v(clk_out) v(vdd)
-tran 50p 1u
+tran 0.2n 1u
 meas tran both_high_v min v(ramp2) from=0 to=1n
 echo start_ramp2_v = $&both_high_v
 let clk_mid = v(clk_out) - v(vdd) / 2
@@ -46,5 +46,6 @@ meas tran t_a when clk_mid=0 rise=2
 meas tran t_b when clk_mid=0 rise=6
 let period_ns = (t_b - t_a) / 4 * 1e9
 echo period_ns = $&period_ns
+rusage time
 .endc
 .end

@@ -48,31 +48,32 @@ save v(clk_out)
 alterparam vdd=1.2
 option temp=27
 reset
-tran 50p 2.2u
+tran 0.2n 3u
 wrdata clk_ref.txt v(clk_out)
 
 alterparam vdd=1.08
 option temp=-40
 reset
-tran 50p 2.2u
+tran 0.2n 3u
 wrdata clk_cold_low.txt v(clk_out)
 
 alterparam vdd=1.32
 option temp=-40
 reset
-tran 50p 2.2u
+tran 0.2n 3u
 wrdata clk_cold_high.txt v(clk_out)
 
 alterparam vdd=1.08
 option temp=105
 reset
-tran 50p 2.2u
+tran 0.2n 3u
 wrdata clk_hot_low.txt v(clk_out)
 
 alterparam vdd=1.32
 option temp=105
 reset
-tran 50p 2.2u
+tran 0.2n 3u
 wrdata clk_hot_high.txt v(clk_out)
+rusage time
 .endc
 .end

@@ -46,5 +46,6 @@ let idd_na = -idd * 1e9
 echo idd_na = $&idd_na
 meas tran clk_max max v(clk_out) from=1.5u to=2u
 meas tran ready_max max v(bias_ready) from=1.5u to=2u
+rusage time
 .endc
 .end

@@ -2,13 +2,18 @@
 
 source [file join [file dirname [file normalize [info script]]] clock_measure.tcl]
 
-proc fail {message} {
+namespace eval drift_post {}
+
+proc drift_post::fail {message} {
     puts stderr "drift_post: $message"
     exit 1
 }
 
 # Largest deviation from the reference, in %, keeping its sign
-proc worst_deviation {reference frequencies} {
+proc drift_post::worst_deviation {reference frequencies} {
+    if {[llength $frequencies] == 0} {
+        error "no frequency to compare with the reference"
+    }
     set worst 0.0
     foreach frequency $frequencies {
         set deviation [expr {($frequency / $reference - 1.0) * 100.0}]
@@ -19,7 +24,7 @@ proc worst_deviation {reference frequencies} {
     return $worst
 }
 
-proc main {arguments} {
+proc drift_post::main {arguments} {
     set points {}
     set window {}
     foreach {key value} $arguments {
@@ -59,7 +64,7 @@ proc main {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {main $argv} message]} {
-        fail $message
+    if {[catch {drift_post::main $argv} message]} {
+        drift_post::fail $message
     }
 }

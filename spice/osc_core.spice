@@ -1,9 +1,9 @@
 * osc_core: comparator pair, timing capacitors, reset switches, VREF decoupling
-.subckt osc_core VDD VSS VREF VBP RAMP1 RAMP2 RST1 RST2 CMP1 CMP2
+.subckt osc_core VDD VSS VREF VBP PD RAMP1 RAMP2 RST1 RST2 CMP1 CMP2
 
 * comparators, same orientation and surroundings
-xcmp1 VDD VSS RAMP1 VREF VBP CMP1 comparator
-xcmp2 VDD VSS RAMP2 VREF VBP CMP2 comparator
+xcmp1 VDD VSS RAMP1 VREF VBP PD CMP1 comparator
+xcmp2 VDD VSS RAMP2 VREF VBP PD CMP2 comparator
 
 * timing capacitors, 1024 um2 each
 xc1 RAMP1 VSS cap_cmim w=32u l=32u m=1

@@ -2,7 +2,7 @@
 .subckt wake_osc VDD VSS VREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK_OUT BIAS_READY
 
 xvi VDD VSS VREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RST1 RST2 RAMP1 RAMP2 VBP BIAS_READY vi_converter
-xcore VDD VSS VREF VBP RAMP1 RAMP2 RST1 RST2 CMP1 CMP2 osc_core
+xcore VDD VSS VREF VBP PD RAMP1 RAMP2 RST1 RST2 CMP1 CMP2 osc_core
 xlatch VDD VSS CMP1 CMP2 BIAS_READY PD Q QB RST1 RST2 sr_latch
 xdriver VDD VSS Q CLK_OUT clock_driver
 

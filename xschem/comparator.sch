@@ -4,37 +4,42 @@ K {}
 V {}
 S {}
 E {}
-T {Tail: six VBP units, 30 uA, for speed at the small overdrive of the ramp} -80 -140 0 0 0.25 0.25 {}
+T {Tail: six VBP units, 30 uA, for speed at the small overdrive of the ramp. Every PMOS but the output inverter hangs on the PD switch, because long NMOS devices leak at 105 C} -80 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MT1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=TAILS}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 -60 0 1 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -60 0 0 {name=MT2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 -90 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 260 -90 0 1 {name=l5 lab=TAILS}
 C {lab_pin.sym} 220 -60 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 260 -30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 260 -60 0 1 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -60 0 0 {name=MT3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 -90 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 500 -90 0 1 {name=l9 lab=TAILS}
 C {lab_pin.sym} 460 -60 0 0 {name=l10 lab=VBP}
 C {lab_pin.sym} 500 -30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 500 -60 0 1 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -60 0 0 {name=MT4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 -90 0 1 {name=l216 lab=VDD}
+C {lab_pin.sym} 740 -90 0 1 {name=l216 lab=TAILS}
 C {lab_pin.sym} 700 -60 0 0 {name=l217 lab=VBP}
 C {lab_pin.sym} 740 -30 0 1 {name=l218 lab=TAIL}
 C {lab_pin.sym} 740 -60 0 1 {name=l219 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -60 0 0 {name=MT5 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -90 0 1 {name=l220 lab=VDD}
+C {lab_pin.sym} 980 -90 0 1 {name=l220 lab=TAILS}
 C {lab_pin.sym} 940 -60 0 0 {name=l221 lab=VBP}
 C {lab_pin.sym} 980 -30 0 1 {name=l222 lab=TAIL}
 C {lab_pin.sym} 980 -60 0 1 {name=l223 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -60 0 0 {name=MT6 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -90 0 1 {name=l224 lab=VDD}
+C {lab_pin.sym} 1220 -90 0 1 {name=l224 lab=TAILS}
 C {lab_pin.sym} 1180 -60 0 0 {name=l225 lab=VBP}
 C {lab_pin.sym} 1220 -30 0 1 {name=l226 lab=TAIL}
 C {lab_pin.sym} 1220 -60 0 1 {name=l227 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -60 0 0 {name=MTS l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -90 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 1420 -60 0 0 {name=l301 lab=PD}
+C {lab_pin.sym} 1460 -30 0 1 {name=l302 lab=TAILS}
+C {lab_pin.sym} 1460 -60 0 1 {name=l303 lab=VDD}
 T {Input quad: units A and B of each side sit on the diagonals. 3x minimum length, 15.6 um2 a side for about 0.7 mV sigma} -80 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=M1A l=0.39u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l13 lab=TAIL}
@@ -89,22 +94,22 @@ C {lab_pin.sym} 1180 400 0 0 {name=l50 lab=D2}
 C {lab_pin.sym} 1220 430 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1220 400 0 1 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 620 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 590 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 500 590 0 1 {name=l53 lab=TAILS}
 C {lab_pin.sym} 460 620 0 0 {name=l54 lab=F}
 C {lab_pin.sym} 500 650 0 1 {name=l55 lab=F}
 C {lab_pin.sym} 500 620 0 1 {name=l56 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 620 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 590 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 740 590 0 1 {name=l57 lab=TAILS}
 C {lab_pin.sym} 700 620 0 0 {name=l58 lab=F}
 C {lab_pin.sym} 740 650 0 1 {name=l59 lab=A}
 C {lab_pin.sym} 740 620 0 1 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 620 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 590 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 980 590 0 1 {name=l61 lab=TAILS}
 C {lab_pin.sym} 940 620 0 0 {name=l62 lab=E}
 C {lab_pin.sym} 980 650 0 1 {name=l63 lab=E}
 C {lab_pin.sym} 980 620 0 1 {name=l64 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 620 0 0 {name=M10 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 590 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 1220 590 0 1 {name=l65 lab=TAILS}
 C {lab_pin.sym} 1180 620 0 0 {name=l66 lab=E}
 C {lab_pin.sym} 1220 650 0 1 {name=l67 lab=B}
 C {lab_pin.sym} 1220 620 0 1 {name=l68 lab=VDD}
@@ -130,33 +135,33 @@ C {lab_pin.sym} 700 900 0 0 {name=l82 lab=B}
 C {lab_pin.sym} 740 930 0 1 {name=l83 lab=S}
 C {lab_pin.sym} 740 900 0 1 {name=l84 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 1100 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 1070 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 500 1070 0 1 {name=l85 lab=TAILS}
 C {lab_pin.sym} 460 1100 0 0 {name=l86 lab=R2}
 C {lab_pin.sym} 500 1130 0 1 {name=l87 lab=R1}
 C {lab_pin.sym} 500 1100 0 1 {name=l88 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1100 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1070 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 740 1070 0 1 {name=l89 lab=TAILS}
 C {lab_pin.sym} 700 1100 0 0 {name=l90 lab=R1}
 C {lab_pin.sym} 740 1130 0 1 {name=l91 lab=R2}
 C {lab_pin.sym} 740 1100 0 1 {name=l92 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1100 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1070 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 980 1070 0 1 {name=l93 lab=TAILS}
 C {lab_pin.sym} 940 1100 0 0 {name=l94 lab=R1}
 C {lab_pin.sym} 980 1130 0 1 {name=l95 lab=R1}
 C {lab_pin.sym} 980 1100 0 1 {name=l96 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1070 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 1220 1070 0 1 {name=l97 lab=TAILS}
 C {lab_pin.sym} 1180 1100 0 0 {name=l98 lab=R2}
 C {lab_pin.sym} 1220 1130 0 1 {name=l99 lab=R2}
 C {lab_pin.sym} 1220 1100 0 1 {name=l100 lab=VDD}
 T {Output buffer: PMOS pair into an NMOS mirror switches where R1 equals R2, then an inverter} 1400 760 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 900 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 870 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 1460 870 0 1 {name=l101 lab=TAILS}
 C {lab_pin.sym} 1420 900 0 0 {name=l102 lab=R2}
 C {lab_pin.sym} 1460 930 0 1 {name=l103 lab=X}
 C {lab_pin.sym} 1460 900 0 1 {name=l104 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 900 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 870 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 1700 870 0 1 {name=l105 lab=TAILS}
 C {lab_pin.sym} 1660 900 0 0 {name=l106 lab=R1}
 C {lab_pin.sym} 1700 930 0 1 {name=l107 lab=Y}
 C {lab_pin.sym} 1700 900 0 1 {name=l108 lab=VDD}
@@ -180,9 +185,16 @@ C {lab_pin.sym} 1940 1070 0 1 {name=l121 lab=OUT}
 C {lab_pin.sym} 1900 1100 0 0 {name=l122 lab=X}
 C {lab_pin.sym} 1940 1130 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1940 1100 0 1 {name=l124 lab=VSS}
+T {Holds X low in power-down, when its PMOS side has no supply} 1880 1200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1300 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1270 0 1 {name=l310 lab=X}
+C {lab_pin.sym} 1900 1300 0 0 {name=l311 lab=PD}
+C {lab_pin.sym} 1940 1330 0 1 {name=l312 lab=VSS}
+C {lab_pin.sym} 1940 1300 0 1 {name=l313 lab=VSS}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=INP}
 C {ipin.sym} -300 -210 0 0 {name=p4 lab=INN}
 C {ipin.sym} -300 -180 0 0 {name=p5 lab=VBP}
-C {opin.sym} -300 -150 0 0 {name=p6 lab=OUT}
+C {ipin.sym} -300 -150 0 0 {name=p7 lab=PD}
+C {opin.sym} -300 -120 0 0 {name=p6 lab=OUT}

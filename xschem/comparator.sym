@@ -15,6 +15,7 @@ B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=INP dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=INN dir=in}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VBP dir=in}
+B 5 -2.5 -2.5 2.5 2.5 {name=PD dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=OUT dir=out}
 L 4 -80 -30 -60 -30 {}
 L 4 -80 30 -60 30 {}

@@ -1,0 +1,260 @@
+# Tests of the clock measurement, osc_post and the trim search logic
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source scripts/clock_measure.tcl
+source scripts/trim_search.tcl
+
+set cases tests/cases
+set vdd 1.2
+set passed 0
+set failed 0
+
+proc report {name ok {detail ""}} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "ok    $name"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+}
+
+proc near {actual expected tolerance} {
+    expr {[string is double -strict $actual] && abs($actual - $expected) <= $tolerance * abs($expected)}
+}
+
+# Each expected figure within a relative tolerance of 1e-4
+proc expect_figures {name result expected} {
+    set wrong {}
+    foreach {key value} $expected {
+        if {![dict exists $result $key]} {
+            lappend wrong "$key missing"
+        } elseif {![near [dict get $result $key] $value 1e-4]} {
+            lappend wrong "$key = [dict get $result $key], expected $value"
+        }
+    }
+    report $name [expr {[llength $wrong] == 0}] [join $wrong {; }]
+}
+
+proc expect_error {name pattern script} {
+    if {[catch {uplevel 1 $script} message]} {
+        report $name [regexp -nocase -- $pattern $message] "failed for another reason: $message"
+    } else {
+        report $name 0 "returned [string range $message 0 80] instead of failing"
+    }
+}
+
+proc measure {file from to {signal v(clk_out)}} {
+    global cases vdd
+    return [clock_measure::measure_file [file join $cases $file] $signal $vdd $from $to]
+}
+
+# Known clocks
+expect_figures clock_100ns [measure clock_100ns.txt 0.2e-6 1.2e-6] \
+    {periods 9 freq_mhz 10.0 duty_pct 40.0 period_min_ns 100.0 period_max_ns 100.0}
+expect_figures clock_50ns [measure clock_50ns.txt 0.2e-6 0.7e-6] \
+    {periods 9 freq_mhz 20.0 duty_pct 40.0 period_min_ns 50.0 period_max_ns 50.0}
+expect_figures clock_60pct [measure clock_60pct.txt 0.2e-6 1.2e-6] \
+    {periods 9 freq_mhz 10.0 duty_pct 60.0 period_min_ns 100.0 period_max_ns 100.0}
+expect_figures periods_short_first [measure periods_short_first.txt 0.2e-6 1.2e-6] \
+    {periods 9 freq_mhz 10.0 duty_pct 40.0 period_min_ns 90.0 period_max_ns 110.0}
+expect_figures periods_long_first [measure periods_long_first.txt 0.2e-6 1.2e-6] \
+    {periods 9 freq_mhz 10.0 duty_pct 40.0 period_min_ns 90.0 period_max_ns 110.0}
+
+# The runt high and the shallow low each drop one period. The shallow low
+# also moves the next rising crossing by 0.25 ns.
+expect_figures runt [measure runt.txt 0.2e-6 1.2e-6] \
+    {periods 7 freq_mhz 9.992862 period_min_ns 100.0 period_max_ns 100.25}
+
+expect_figures column_by_name [measure two_columns.txt 0.2e-6 0.8e-6] \
+    {periods 5 freq_mhz 10.0 duty_pct 40.0}
+expect_figures column_upper_case [measure two_columns.txt 0.2e-6 0.8e-6 V(CLK_OUT)] \
+    {periods 5 freq_mhz 10.0}
+
+# Edge times: first rising crossing at 238 ns, first falling at 278 ns
+set result [measure clock_100ns.txt 0.2e-6 1.2e-6]
+set rising [dict get $result rising]
+set falling [dict get $result falling]
+report edge_times [expr {[llength $rising] == 10 && [llength $falling] == 10 \
+    && [near [lindex $rising 0] 238e-9 1e-6] && [near [lindex $falling 0] 278e-9 1e-6] \
+    && [near [lindex $rising end] 1138e-9 1e-6] && [near [lindex $falling end] 1178e-9 1e-6]}] \
+    "rising $rising, falling $falling"
+
+# Inputs that must fail
+expect_error missing_file {no such file} {measure missing.txt 0.2e-6 1.2e-6}
+set channel [file tempfile zero_byte]
+close $channel
+expect_error zero_byte_file {empty} {clock_measure::measure_file $zero_byte v(clk_out) 1.2 0.2e-6 1.2e-6}
+file delete $zero_byte
+expect_error no_header {no header} {measure empty.txt 0.2e-6 1.2e-6}
+expect_error header_only {fewer than two rows} {measure header_only.txt 0.2e-6 1.2e-6}
+expect_error no_column {no column} {measure no_column.txt 0.2e-6 1.2e-6}
+expect_error truncated {truncated} {measure truncated.txt 0.2e-6 0.4e-6}
+expect_error garbled {not a number} {measure garbled.txt 0.2e-6 1.2e-6}
+expect_error short_row {fields where the header has 2} {measure short_row.txt 0.2e-6 1.2e-6}
+expect_error non_increasing {does not increase} {measure non_increasing.txt 0.2e-6 1.2e-6}
+expect_error repeated_time {does not increase} {measure repeated_time.txt 0.2e-6 1.2e-6}
+expect_error ends_early {after the last time point} {measure ends_early.txt 0.2e-6 1.2e-6}
+expect_error starts_late {before the data} {measure clock_100ns.txt -0.1e-6 1.2e-6}
+expect_error half_swing {full-swing} {measure half_swing.txt 0.2e-6 1.2e-6}
+expect_error one_period {full-swing} {measure clock_100ns.txt 0.2e-6 0.35e-6}
+expect_error flat_column {full-swing} {measure two_columns.txt 0.2e-6 0.8e-6 v(bias_ready)}
+expect_error bad_window {not an interval} {measure clock_100ns.txt 1.2e-6 0.2e-6}
+expect_error bad_vdd {not a positive number} {clock_measure::measure_file $cases/clock_100ns.txt v(clk_out) -1.2 0.2e-6 1.2e-6}
+
+# osc_post as signoff runs it. Returns {exit_code stdout stderr}.
+proc post {folder arguments {environment {}}} {
+    global vdd
+    set settings [dict merge [dict create SIGNOFF_DIR $folder SIGNOFF_VDD $vdd] $environment]
+    set saved [dict create]
+    dict for {key value} $settings {
+        if {[info exists ::env($key)]} {
+            dict set saved $key $::env($key)
+        }
+        if {$value eq ""} {
+            unset -nocomplain ::env($key)
+        } else {
+            set ::env($key) $value
+        }
+    }
+    set errors [file tempfile errors_path]
+    close $errors
+    set code 0
+    try {
+        set output [exec [info nameofexecutable] scripts/osc_post.tcl {*}$arguments 2> $errors_path]
+    } trap CHILDSTATUS {output options} {
+        set code [lindex [dict get $options -errorcode] 2]
+    } finally {
+        dict for {key value} $settings {
+            unset -nocomplain ::env($key)
+        }
+        dict for {key value} $saved {
+            set ::env($key) $value
+        }
+    }
+    set channel [open $errors_path r]
+    set message [read $channel]
+    close $channel
+    file delete $errors_path
+    return [list $code $output $message]
+}
+
+proc expect_post {name folder arguments expected} {
+    lassign [post $folder $arguments] code output message
+    if {$code != 0} {
+        report $name 0 "exit code $code: [string trim $message]"
+        return
+    }
+    set figures [dict create]
+    set wrong {}
+    foreach line [split [string trim $output] "\n"] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            lappend wrong "line '$line' is not 'name = number'"
+        } elseif {[dict exists $figures $key]} {
+            lappend wrong "$key printed twice"
+        } else {
+            dict set figures $key $value
+        }
+    }
+    if {[lsort [dict keys $figures]] ne [lsort [dict keys $expected]]} {
+        lappend wrong "printed [lsort [dict keys $figures]]"
+    }
+    foreach {key value} $expected {
+        if {[dict exists $figures $key] && ![near [dict get $figures $key] $value 1e-4]} {
+            lappend wrong "$key = [dict get $figures $key], expected $value"
+        }
+    }
+    report $name [expr {[llength $wrong] == 0}] [join $wrong {; }]
+}
+
+proc expect_post_failure {name pattern folder arguments {environment {}}} {
+    lassign [post $folder $arguments $environment] code output message
+    report $name [expr {$code != 0 && [regexp -nocase -- $pattern $message]}] \
+        "exit code $code, output '[string trim $output]', message '[string trim $message]'"
+}
+
+set window {-from 0.2e-6 -to 1.2e-6}
+expect_post post_clock_100ns $cases [list -file clock_100ns.txt -signal v(clk_out) {*}$window] \
+    {periods 9 freq_mhz 10.0 duty_pct 40.0 period_min_ns 100.0 period_max_ns 100.0}
+expect_post post_periods_long_first $cases [list -file periods_long_first.txt -signal v(clk_out) {*}$window] \
+    {periods 9 freq_mhz 10.0 duty_pct 40.0 period_min_ns 90.0 period_max_ns 110.0}
+expect_post post_two_columns $cases {-file two_columns.txt -signal v(clk_out) -from 0.2e-6 -to 0.8e-6} \
+    {periods 5 freq_mhz 10.0 duty_pct 40.0 period_min_ns 100.0 period_max_ns 100.0}
+
+foreach {file pattern} {
+    truncated.txt truncated garbled.txt {not a number} short_row.txt fields non_increasing.txt {does not increase}
+    ends_early.txt {after the last} no_column.txt {no column} half_swing.txt full-swing empty.txt {no header}
+    missing.txt {no such file}
+} {
+    expect_post_failure post_[file rootname $file] $pattern $cases [list -file $file -signal v(clk_out) {*}$window]
+}
+expect_post_failure post_transient_op {transient fallback} $cases/transient_op \
+    [list -file clk.txt -signal v(clk_out) {*}$window]
+set empty_folder [file join $cases transient_op missing]
+expect_post_failure post_no_run_log {no such log} $empty_folder [list -file ../clk.txt -signal v(clk_out) {*}$window]
+expect_post_failure post_no_vdd {SIGNOFF_VDD} $cases [list -file clock_100ns.txt -signal v(clk_out) {*}$window] \
+    {SIGNOFF_VDD ""}
+expect_post_failure post_no_window {missing -to} $cases {-file clock_100ns.txt -signal v(clk_out) -from 0.2e-6}
+expect_post_failure post_bad_argument {unknown argument} $cases [list -file clock_100ns.txt -signal v(clk_out) -window 1 {*}$window]
+
+# Trim search on tables of frequency against code. Each run counts the
+# codes it simulates, and a code must never be simulated twice.
+proc table_frequency {table code} {
+    global simulated
+    lappend simulated $code
+    return [dict get $table $code]
+}
+
+# f(code) = f16 / (0.7825 + (31 - code) * 0.0145), as the trim resistor gives
+proc trim_table {f16} {
+    set table [dict create]
+    for {set code 0} {$code <= 31} {incr code} {
+        dict set table $code [expr {$f16 / (0.7825 + (31 - $code) * 0.0145)}]
+    }
+    return $table
+}
+
+proc expect_search {name table expected_code expected_neighbour} {
+    global simulated
+    set simulated {}
+    set result [trim_search::search [list table_frequency $table] 10.0 31]
+    set code [dict get $result code]
+    set neighbour [dict get $result neighbour]
+    set picked [dict get $table $code]
+    set step [expr {100.0 * abs([dict get $table $neighbour] - $picked) / $picked}]
+    set ok [expr {$code == $expected_code && $neighbour == $expected_neighbour \
+        && [near [dict get $result freq_mhz] $picked 1e-9] && [near [dict get $result step_pct] $step 1e-9] \
+        && [llength [lsort -unique $simulated]] == [llength $simulated] && [llength $simulated] <= 7}]
+    report $name $ok "code $code, neighbour $neighbour, step [dict get $result step_pct], simulated $simulated"
+}
+
+# 9.6 MHz at 16: codes 18 and 19 give 9.887 and 10.037 MHz
+expect_search search_above [trim_table 9.6] 19 18
+# 12 MHz at 16: codes 2 and 3 give 9.975 and 10.097 MHz
+expect_search search_below [trim_table 12.0] 2 3
+# Out of range at either end: the step is taken to the inner neighbour
+expect_search search_top_end [trim_table 7.0] 31 30
+expect_search search_bottom_end [trim_table 14.0] 0 1
+
+# Exactly on the target at code 16
+expect_search search_exact [trim_table 10.0] 16 15
+
+set table [dict create]
+for {set code 0} {$code <= 31} {incr code} {
+    dict set table $code [expr {12.0 - 0.1 * $code}]
+}
+set simulated {}
+expect_error search_falling {does not rise} {trim_search::search [list table_frequency $table] 10.0 31}
+
+# Drift: the largest deviation keeps its sign, whichever side and order it comes in
+source [file join $root scripts drift_post.tcl]
+report drift_worst_low_last [near [drift_post::worst_deviation 10.0 {10.1 9.7}] -3.0 1e-9]
+report drift_worst_low_first [near [drift_post::worst_deviation 10.0 {9.7 10.1}] -3.0 1e-9]
+report drift_worst_high_last [near [drift_post::worst_deviation 10.0 {9.9 10.35}] 3.5 1e-9]
+report drift_worst_high_first [near [drift_post::worst_deviation 10.0 {10.35 9.9}] 3.5 1e-9]
+expect_error drift_no_frequency {no frequency} {drift_post::worst_deviation 10.0 {}}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
