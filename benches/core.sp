@@ -39,8 +39,8 @@ save v(ramp1) v(ramp2) v(rst1) v(clk_out) v(vdd)
 tran 0.2n 1.2u
 let rst_mid = v(rst1) - v(vdd) / 2
 meas tran t_start when rst_mid=0 fall=4
-let t_sample = t_start + 1e-9
-meas tran ramp_start_v find v(ramp1) at=$&t_sample
+let t_settled = t_start + 3e-9
+meas tran ramp_start_v min v(ramp1) from=$&t_start to=$&t_settled
 let ramp_start_mv = ramp_start_v * 1e3
 echo ramp_start_mv = $&ramp_start_mv
 meas tran ramp_low_v min v(ramp1) from=600n to=1.2u

@@ -44,8 +44,8 @@ set wr_singlescale
 set wr_vecnames
 save v(clk_out) v(bias_ready) v(xdut.ramp1) i(vsup)
 tran 0.2n 3u
-meas tran ready_ns when v(bias_ready)=0.6 rise=1
-let ready_ns = (ready_ns - 100e-9) * 1e9
+meas tran t_ready when v(bias_ready)=0.6 rise=1
+let ready_ns = (t_ready - 100e-9) * 1e9
 echo ready_ns = $&ready_ns
 meas tran idd avg i(vsup) from=1.8u to=3u
 let idd_ua = -idd * 1e6

@@ -33,3 +33,12 @@ Offset against speed
    sigma (12 samples at tt) and the delay is 5.0 to 5.4 ns at the three corners. Each
    comparator draws about 45 uA, above the 40 uA of the plan, and the whole macro stays
    within the running-current limit.
+
+Comparator leakage in power-down
+   With VBP pulled to VDD the tails were off, yet each comparator drew 214 nA at ff_hot,
+   1.32 V, 105 C (operating point of one comparator with PD high), and the whole macro 580 nA
+   against the 500 nA limit. Most of it ran through the second stage and its long NMOS
+   mirrors, whose threshold is near 0.2 V and which leak at 105 C. A single PMOS switch on PD
+   now feeds the tail and every PMOS of the comparator but the output inverter, and a small
+   NMOS holds the buffer output low, so CMP1 and CMP2 sit high and defined in power-down.
+   Each comparator then draws 109 nA in the same run.

@@ -1,0 +1,21 @@
+* vi_converter: OTA, PMOS mirror, trimmed resistor and start-up
+.subckt vi_converter VDD VSS VREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RST1 RST2 RAMP1 RAMP2 VBP BIAS_READY
+
+* loop: the OTA holds the resistor top (SRC) at VREF through VP
+xota VDD VSS SRC VREF VP VBP ota
+xmirror VDD VSS VP PD RST1 RST2 SRC RAMP1 RAMP2 REPL pmos_mirror
+xres SRC VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trim_resistor
+
+* kick, VBP, bias-ready and power-down pull-ups
+xstart VDD VSS PD VP REPL VBP BIAS_READY bias_start
+
+* Compensation at VP, 6 pF on top of about 3.3 pF of gate. It sets the dominant pole for
+* 64 degrees at code 0 and ss_cold. It goes to VDD, so supply steps do not move Vsg.
+xcvp VDD VP cap_cmim w=63u l=63u m=1
+
+* estimated wire loads inside the block
+cw_vp VP VSS 20f
+cw_src SRC VSS 10f
+cw_repl REPL VSS 5f
+cw_vbp VBP VSS 10f
+.ends vi_converter
