@@ -45,33 +45,34 @@ set wr_vecnames
 save v(clk_out)
 
 * reference point, then the corners of the box
+* The temperature is set after reset, which would restore the deck's own
 alterparam vdd=1.2
-option temp=27
 reset
+option temp=27
 tran 0.2n 3u
 wrdata clk_ref.txt v(clk_out)
 
 alterparam vdd=1.08
-option temp=-40
 reset
+option temp=-40
 tran 0.2n 3u
 wrdata clk_cold_low.txt v(clk_out)
 
 alterparam vdd=1.32
-option temp=-40
 reset
+option temp=-40
 tran 0.2n 3u
 wrdata clk_cold_high.txt v(clk_out)
 
 alterparam vdd=1.08
-option temp=105
 reset
+option temp=105
 tran 0.2n 3u
 wrdata clk_hot_low.txt v(clk_out)
 
 alterparam vdd=1.32
-option temp=105
 reset
+option temp=105
 tran 0.2n 3u
 wrdata clk_hot_high.txt v(clk_out)
 rusage time

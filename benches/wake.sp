@@ -5,8 +5,12 @@ wake_osc wake-up with the sequencer: PD release to CLK_VALID, first valid period
 .include ../spice/osc_core.spice
 .include ../spice/wake_sequencer_cosim.spice
 
+* A 1 Tohm shunt on every node. Without it the ff_hot run stops with
+* 'timestep too small'.
+.option rshunt=1e12
+
 * PD release and VREF loss
-.param t_release=200n t_loss=2.7u t_check=3.7u
+.param t_release=200n t_loss=2.6u t_check=4u
 
 * Supply and reference
 Vsupply supply 0 {vdd}
@@ -41,10 +45,10 @@ xsequencer VDD 0 CLK_OUT BIAS_READY PD CLK_VALID wake_sequencer_cosim
 save v(pd) v(bias_ready) v(clk_out) v(clk_valid) v(vref_source)
 
 * XSPICE devices force trtol to 1, which doubles the run time. We set it back
-* to the default that the analog-only benches use. Steps above about 0.4 ns
-* end in 'timestep too small' at comparator decisions.
+* to the default that the analog-only benches use. A maximum step of 0.5 ns
+* or more ends in 'timestep too small' at a comparator decision.
 set xtrtol=7
-tran 0.1n 3.75u 0 0.25n
+tran 0.1n 4.05u 0 0.25n
 
 let half = vdd_level / 2
 let vref_half = vref_level / 2

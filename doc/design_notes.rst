@@ -42,3 +42,23 @@ Comparator leakage in power-down
    now feeds the tail and every PMOS of the comparator but the output inverter, and a small
    NMOS holds the buffer output low, so CMP1 and CMP2 sit high and defined in power-down.
    Each comparator then draws 109 nA in the same run.
+
+Benches
+-------
+
+Drift ran every point at one temperature
+   The drift deck first set ``option temp`` and then called ``reset`` to apply the new supply.
+   ``reset`` restores the temperature of the deck's own ``.temp``, so the first run at tt gave
+   the same frequency at -40 C and at 105 C. The temperature is now set after ``reset``,
+   which a small rppd deck confirmed (105 C, then 27 C where -40 C was asked in the old order).
+
+Transient step limit
+   ngspice takes the print step of ``tran`` as its largest time step. A 50 ps step made a
+   2.2 us whole-macro run take 106 s at tt. A 0.2 ns step gives the same frequency within
+   0.01 % and 57 s, and 0.5 ns moved it by 0.15 %, so 0.2 ns is used.
+
+Whole-circuit frequency at typical
+   The first whole circuit ran at 9.60 MHz at code 16 (``osc`` bench, tt), because each half
+   period carries about 5.5 ns of comparator, latch and reset delay and the comparator input
+   adds to C. R16 was lowered from 27.5 kohm to 26.3 kohm with R_u kept at 1.45 % of it, which
+   gave 10.003 MHz.

@@ -49,15 +49,16 @@ is now in the design (or the reason for none) and the bench or run that covers i
      - Whole-macro decks started with the core live, so a failed operating point left the
        latch metastable.
      - rows fail or drift between runs
-     - Every whole-macro deck holds PD high through the operating point and releases it at
-       100 ns.
+     - Every whole-macro deck holds PD high through the operating point and releases it at a
+       fixed time (100 ns, 200 ns in the wake bench), and measures from 1.8 us, after CLK_VALID
+       at every corner.
      - ``osc``, ``mc`` and ``drift`` fail through their post script when the log shows the
        transient operating-point fallback
    * - DR-6
      - A minimum-size regenerative pair (about 40 mV sigma) behind a preamplifier gain of 20
        brought 3 sigma of frequency to 2 %.
      - breaks mismatch spread
-     - The preamplifier has two stages with a DC gain near 60 at every corner.
+     - The preamplifier has two stages with a DC gain of 135 to 142 at the three corners.
      - ``comparator`` bench (``gain_vv``, ``offset_mv``) and the ``comparator_offset`` row
    * - DR-7
      - C with its parasitics is 1.59 pF and the delays are several ns, so R sized for
@@ -84,8 +85,9 @@ is now in the design (or the reason for none) and the bench or run that covers i
    * - DR-11
      - About 67 whole-macro transients at 2 minutes each filled the CI budget.
      - erodes CI time
-     - A whole-macro transient runs 2.2 us and takes under a minute on one thread. Drift runs
-       five points in CI.
+     - A whole-macro transient runs 3 us with a 0.2 ns step limit. It took 79 s on one thread
+       at tt with the machine loaded, which misses the one-minute aim. Drift runs five points
+       in CI, and the finer sweeps are left out.
      - each bench's run time in its log, CI time in the README
    * - R2-1
      - BIAS_READY compared the replica with a share of nominal current, so at code 0 on a
