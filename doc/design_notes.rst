@@ -62,3 +62,55 @@ Whole-circuit frequency at typical
    period carries about 5.5 ns of comparator, latch and reset delay and the comparator input
    adds to C. R16 was lowered from 27.5 kohm to 26.3 kohm with R_u kept at 1.45 % of it, which
    gave 10.003 MHz.
+
+V-to-I converter
+----------------
+
+OTA gain
+   Long NMOS mirror devices showed an output conductance of about 1 uS whatever their
+   length, so the OTA stopped near 42 dB. The mirrors are now split-length devices with
+   20 kohm rppd degeneration, for about 48 dB in the OTA and 49 to 54 dB of loop gain.
+
+Phase margin
+   The 7 um mirror devices have a transit frequency near 10 MHz, and with nothing added at VP
+   the margin was 3 to 30 degrees. 6 pF from VP to VDD and a one-unit OTA tail give 65.5 to
+   69.1 degrees (``vi_loop`` bench, worst of codes 0, 16 and 31).
+
+Leakage and switched references in bias_start
+   Long NMOS leaks about 28 nA/um at ff_hot, and the kick device leaked 0.6 uA into VP. Short
+   series switches now open those paths in power-down. Weak long PMOS references that were
+   switched by their gates coupled the PD edge into the detector and tripped the kick release
+   at ss_cold, so their gates now sit at VSS and their sinks are opened instead. Pull-ups on
+   detector nodes fed the references backwards (0.77 uA at tt) and were removed.
+
+Kick overshoot
+   The kick's edge on VP pulled REPL and the mirror drains below ground, so the kick ran on to
+   three times its level. A small pre-bias on REPL and clamps on the long devices' drains
+   hold them.
+
+Mirror ratios in weak inversion
+   A 4 um copy of a 1 um diode gave 5.4 times the current, not 4. Every copy is now made of
+   identical unit devices. The 2 um PD switches put 0.27 % sigma between source and leg, so
+   they are now 8 um, and source to leg is 0.185 % sigma (60 seeds in a scratch run at tt).
+
+Sequencer and measurement
+-------------------------
+
+d_cosim inputs
+   An adc_bridge with a window between its low and high thresholds passes x to Icarus during
+   a clock edge, and 0 to x to 1 counts as two posedges. The bridges use one threshold at
+   VDD/2.
+
+Run time with XSPICE
+   XSPICE devices set trtol to 1, which doubled the run time of a scratch wake deck (91 s
+   against 43 s). The wake bench sets ``xtrtol=7`` before ``tran``.
+
+Timestep too small
+   With a maximum step of 0.5 ns or more the whole macro stopped with "timestep too small" at
+   comparator decisions, and the wake deck also failed at ff_hot with 0.25 ns. A trim run at
+   ss_cold lost its operating point at code 28 in the same way. Every run now has a 1 Tohm
+   ``rshunt``, which adds well under 1 nA to the power-down current.
+
+Quoting in post commands
+   signoff runs ``post`` through ``bash -c``, so an unquoted ``v(clk_out)`` was a shell syntax
+   error. Node names in ``post`` and ``command`` strings are quoted.

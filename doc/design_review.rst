@@ -85,8 +85,8 @@ is now in the design (or the reason for none) and the bench or run that covers i
    * - DR-11
      - About 67 whole-macro transients at 2 minutes each filled the CI budget.
      - erodes CI time
-     - A whole-macro transient runs 3 us with a 0.2 ns step limit. It took 79 s on one thread
-       at tt with the machine loaded, which misses the one-minute aim. Drift runs five points
+     - A whole-macro transient runs 3 us with a 0.2 ns step limit. It took 80 to 104 s on one
+       thread in the CI run, which misses the one-minute aim. Drift runs five points
        in CI, and the finer sweeps are left out.
      - each bench's run time in its log, CI time in the README
    * - R2-1

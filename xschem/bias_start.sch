@@ -211,7 +211,7 @@ T {holds kick_gate low in PD} 900 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1280 1300 0 0 {name=RK w=0.5e-6 l=78e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 1270 0 1 {name=l133 lab=VP}
 C {lab_pin.sym} 1280 1330 0 1 {name=l134 lab=kick_res}
-T {40 kohm: kick of 24 to 33 uA from VDD, falling as VP falls} 1220 1350 0 0 0.15 0.15 {}
+T {40 kohm: kick of 21 to 36 uA with VP at VDD, falling as VP falls, so the last part of the swing is slower} 1220 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=MKS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1270 0 1 {name=l135 lab=kick_res}
 C {lab_pin.sym} 1580 1300 0 0 {name=l136 lab=kick_en}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 1580 1560 0 0 {name=l168 lab=kick_en}
 C {lab_pin.sym} 1620 1590 0 1 {name=l169 lab=VSS}
 C {lab_pin.sym} 1620 1560 0 1 {name=l170 lab=VSS}
 T {minimum logic, small for PD leakage} 1540 1610 0 0 0.15 0.15 {}
-T {Kick release at about 25 %, re-engage at about 13 %} -80 1690 0 0 0.3 0.3 {}
+T {Kick release at 10 to 22 % of the replica current; once released it returns only near zero current} -80 1690 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MRC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 1 {name=l171 lab=release_sw}
 C {lab_pin.sym} -20 1820 0 0 {name=l172 lab=REPL}
@@ -344,11 +344,11 @@ T {copy of MSF into the sense resistor} 1220 2130 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1600 2080 0 0 {name=RS1 w=0.5e-6 l=128e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2050 0 1 {name=l219 lab=sense_top}
 C {lab_pin.sym} 1600 2110 0 1 {name=l220 lab=sense_tap}
-T {upper part: the fall threshold sits at 80 % of the rise threshold} 1540 2130 0 0 0.15 0.15 {}
+T {upper part: the fall threshold sits at 80 to 90 % of the rise threshold} 1540 2130 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1920 2080 0 0 {name=RS2 w=0.5e-6 l=508e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 2050 0 1 {name=l221 lab=sense_tap}
 C {lab_pin.sym} 1920 2110 0 1 {name=l222 lab=VSS}
-T {261 kohm: rise at about 60 % of the replica current; rppd, so the sense tracks the trim resistor} 1860 2130 0 0 0.15 0.15 {}
+T {261 kohm: rise at about 58 % of the code-16 replica current at tt; rppd, so the sense tracks the trim resistor} 1860 2130 0 0 0.15 0.15 {}
 T {Ready detector: NMOS near its zero-temperature-coefficient point} -80 2210 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=MRD1 l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2310 0 1 {name=l223 lab=ready_det}

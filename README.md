@@ -42,36 +42,37 @@ the preamplifier's gain of about 140 hides.
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), simulated by the bench
-named with `signoff sim signoff/wake_osc.toml BENCH --corner CORNER` during development.
-Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and
-ff_hot (ff, 1.32 V, 105 C, bcs). The CI run of `signoff run` repeats them, and its table in
-build/signoff/wake_osc/ is the record. Rows not met stand in `signoff/pending`.
+Every figure below is from the schematic, since no layout is extracted yet. They come from the
+CI run of `signoff run signoff/wake_osc.toml` on the commit that added this table, whose
+own table is written to build/signoff/wake_osc/spec/table.md. Corners: tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 105 C,
+bcs). Rows that are not met stand in `signoff/pending`, and that run ended SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Oscillates, full-swing periods in 1.2 us | at least 8 | 11 | 9 | 12 | osc |
-| Frequency at code 16, before trim | 9.5 to 10.5 MHz at tt | 10.003 MHz | 8.48 MHz | 11.15 MHz | osc |
-| Frequency at the picked code | 9.8 to 10.2 MHz | 10.004 (code 16) | 9.943 (code 27) | 10.045 (code 4) | trim |
-| Trim step at the picked code | at most 1.7 % | 1.46 % | 1.68 % | 1.15 % | trim |
-| Drift at code 16 over 1.08 to 1.32 V, -40 to 105 C | at most 4 % | 4.26 % (not met) | | | drift |
-| Mismatch, sigma/mean of frequency (30 samples) | at most 0.667 % | 0.504 % | | | mc |
-| Mismatch, duty cycle of every sample | 47 to 53 % | 49.7 to 50.4 % | | | mc |
-| PD release to CLK_VALID | at most 2 us | 1.29 us | 1.55 us | 1.12 us | wake |
-| First valid period against settled | at most 2 % | 0.009 % | 0.002 % | 0.005 % | wake |
-| Running supply current | at most 250 uA at tt | 167.5 uA | 137.1 uA | 192.8 uA | osc |
-| Power-down current, analog blocks | at most 500 nA at ff_hot | | | 374 nA | pd |
-| V-to-I phase margin, worst of codes 0, 16, 31 | at least 60 deg | 67.3 deg | 65.5 deg | 69.2 deg | vi_loop |
-| PD release to BIAS_READY, worst of codes 0, 16, 31 | at most 600 ns | 282 ns | 423 ns | 231 ns | startup |
-| Resistor top 1 us after release | 290 to 310 mV | 299.3 mV | 299.2 mV | 298.9 mV | startup |
-| Comparator DC gain | at least 50 (plan) | 140 | 135 | 142 | comparator |
-| Comparator offset, sigma (30 samples) | at most 1.2 mV (plan) | 1.42 mV (not met) | | | comparator |
-| Comparator delay at 6.5 mV/ns | at most 3 ns (plan) | 5.2 ns (not met) | 5.4 ns | 5.4 ns | comparator |
+| Oscillates, full-swing periods from 1.8 to 3.0 us | at least 8 | 11 | 9 | 12 | osc |
+| Frequency at code 16, before trim | 9.5 to 10.5 MHz at tt | 10.005 MHz | 8.479 MHz | 11.606 MHz | osc |
+| Duty cycle at code 16 | | 50.06 % | 50.09 % | 50.06 % | osc |
+| Frequency at the picked code | 9.8 to 10.2 MHz | 10.005 (code 16) | 9.943 (code 27) | 10.045 (code 4) | trim |
+| Trim step at the picked code | at most 1.7 % | 1.47 % | 1.68 % | 1.15 % | trim |
+| Drift at code 16 over 1.08 to 1.32 V and -40 to 105 C | at most 4 % | 4.26 % (not met) | 4.12 % (not met) | 4.50 % (not met) | drift |
+| Mismatch, sigma/mean of frequency, 30 samples | at most 0.667 % | 0.539 % | | | mc |
+| Mismatch, duty cycle of every sample | 47 to 53 % | 49.71 to 50.47 % | | | mc |
+| PD release to CLK_VALID | at most 2 us | 1.27 us | 1.52 us | 1.09 us | wake |
+| First valid period against settled | at most 2 % | 0.006 % | 0.005 % | 0.001 % | wake |
+| Running supply current | at most 250 uA at tt | 169.9 uA | 137.6 uA | 207.2 uA | osc |
+| Power-down current, analog blocks | at most 500 nA at ff_hot | | | 379 nA | pd |
+| V-to-I phase margin, worst of codes 0, 16, 31 | at least 60 deg | 67.5 deg | 65.5 deg | 69.1 deg | vi_loop |
+| PD release to BIAS_READY, worst of codes 0, 16, 31 | at most 600 ns | 289 ns | 387 ns | 211 ns | startup |
+| Resistor top 1 us after release | 290 to 310 mV | 299.2 mV | 299.2 mV | 299.0 mV | startup |
+| Comparator DC gain | at least 50 (plan) | 140 | 134 | 141 | comparator |
+| Comparator offset, sigma, 30 samples | at most 1.2 mV (plan) | 1.42 mV (not met) | | | comparator |
+| Comparator delay at 6.5 mV/ns | at most 3 ns (plan) | 5.23 ns (not met) | 5.50 ns (not met) | 5.56 ns (not met) | comparator |
+| Ramp start voltage | within 1 mV (plan) | -1.72 mV (not met) | -1.44 mV (not met) | -2.20 mV (not met) | core |
 
-The drift, the comparator offset and delay, and the ramp start voltage (-1.6 mV at tt against
-1 mV in the plan) are not met yet. The model, the sequencer's own bench and flow, the drawn
-core, the planted faults, the jitter estimate and the datasheet are not built yet. The list
-with reasons is `signoff/pending`.
+The model, the sequencer's own bench and flow, the drawn core, the planted faults, the jitter
+estimate and the datasheet are not built yet. That CI run took 16 minutes on 8 cores, and a
+whole-macro transient of 3 us took 80 to 104 s on one thread.
 
 ## Running it
 
