@@ -6,20 +6,24 @@ namespace eval clock_measure {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
+proc clock_measure::read_file {path kind} {
+    if {![file isfile $path]} {
+        error "$path: no such $kind"
+    }
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
 # Read one column of a wrdata file as {times values}. Leading lines that
 # start with # are skipped, so a test case can say where it came from.
 proc clock_measure::load {path column} {
     variable number
 
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
+    set text [read_file $path file]
     if {[string trim $text] eq ""} {
         error "$path: the file is empty"
     }
@@ -194,15 +198,7 @@ proc clock_measure::measure_file {path column vdd from to} {
 # and says so as "Transient op started". A whole-macro run that began that
 # way may start from a metastable latch, so the log fails it.
 proc clock_measure::check_operating_point {path} {
-    if {![file isfile $path]} {
-        error "$path: no such log"
-    }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
+    set text [read_file $path log]
     set number 0
     foreach line [split $text "\n"] {
         incr number
