@@ -63,6 +63,7 @@ bcs). Rows that are not met stand in `signoff/pending`, and that run ended SIGNO
 | Running supply current | at most 250 uA at tt | 169.9 uA | 137.6 uA | 207.2 uA | osc |
 | Power-down current, analog blocks | at most 500 nA at ff_hot | | | 379 nA | pd |
 | V-to-I phase margin, worst of codes 0, 16, 31 | at least 60 deg | 67.5 deg | 65.5 deg | 69.1 deg | vi_loop |
+| V-to-I loop gain, worst of codes 0, 16, 31 | at least 50 dB (plan) | 50.8 dB | 51.4 dB | 48.6 dB (not met) | vi_loop |
 | PD release to BIAS_READY, worst of codes 0, 16, 31 | at most 600 ns | 289 ns | 387 ns | 211 ns | startup |
 | Resistor top 1 us after release | 290 to 310 mV | 299.2 mV | 299.2 mV | 299.0 mV | startup |
 | Comparator DC gain | at least 50 (plan) | 140 | 134 | 141 | comparator |
