@@ -36,7 +36,8 @@ is now in the design (or the reason for none) and the bench or run that covers i
      - erodes wake time
      - The set input is gated by RUN and the QB gate takes RUN, so the hold forces Q low and
        QB high. RST1 and RST2 are gates outside the latch that also take the hold.
-     - ``wake`` bench prints ``first_rise_periods``, which must be close to 0.5
+     - ``wake`` bench prints ``first_rise_periods``, which the row ``first_rise`` holds to 0.3 to
+       0.8 (0.54 to 0.77 in the CI run), never near 0 or 1
    * - DR-4
      - With the leg current through the reset switch, a 15 um switch was needed, and its
        charge started each ramp 4 to 6 mV below 0 V.
@@ -102,4 +103,5 @@ is now in the design (or the reason for none) and the bench or run that covers i
      - breaks function
      - RST1 = Q or hold and RST2 = QB or hold, so that state discharges both capacitors and
        the latch resolves.
-     - ``core`` bench case that starts with both capacitors above VREF (``recovered``)
+     - ``core_recover`` bench, which starts with both capacitors above VREF, and its row
+       ``core_recovery`` (103 to 121 ns period in the CI run)
