@@ -1,8 +1,5 @@
 wake_osc wake-up with the sequencer: PD release to CLK_VALID, first valid period, loss of VREF
 
-.include ../spice/wake_osc.spice
-.include ../spice/vi_converter.spice
-.include ../spice/osc_core.spice
 .include ../spice/wake_sequencer_cosim.spice
 
 * A 1 Tohm shunt on every node. Without it the ff_hot run stops with
@@ -10,31 +7,17 @@ wake_osc wake-up with the sequencer: PD release to CLK_VALID, first valid period
 .option rshunt=1e12
 
 * PD release and VREF loss
+.param code=16
 .param t_release=200n t_loss=2.6u t_check=4u
 
-* Supply and reference
-Vsupply supply 0 {vdd}
-Rsupply supply supply_l 1
-Lsupply supply_l VDD 1n
-Vref vref_source 0 PWL(0 {vref} {t_loss} {vref} {t_loss+20n} 0)
-Rref vref_source VREF 10k
+vsup vsup 0 {vdd}
+vref vref_src 0 pwl(0 {vref} {t_loss} {vref} {t_loss+20n} 0)
+vpd pd_n 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 
-* PD through a kit inverter, high through the operating point
-Vpd pd_n 0 PWL(0 0 {t_release} 0 {t_release+100p} {vdd})
-xpd PD pd_n VDD 0 sg13g2_inv_1
+.include fixture.sp
 
-* Trim code 16
-Vtrim_one trim_one 0 {vdd}
-xtrim0 TRIM0 trim_one VDD 0 sg13g2_inv_1
-xtrim1 TRIM1 trim_one VDD 0 sg13g2_inv_1
-xtrim2 TRIM2 trim_one VDD 0 sg13g2_inv_1
-xtrim3 TRIM3 trim_one VDD 0 sg13g2_inv_1
-xtrim4 TRIM4 0 VDD 0 sg13g2_inv_1
-
-* Macro, clock load and sequencer
-xdut VDD 0 VREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK_OUT BIAS_READY wake_osc
-Cload CLK_OUT 0 100f
-xsequencer VDD 0 CLK_OUT BIAS_READY PD CLK_VALID wake_sequencer_cosim
+* sequencer on the macro's supply
+xsequencer vdd 0 clk_out bias_ready pd clk_valid wake_sequencer_cosim
 
 .csparam vdd_level={vdd}
 .csparam vref_level={vref}
@@ -42,7 +25,7 @@ xsequencer VDD 0 CLK_OUT BIAS_READY PD CLK_VALID wake_sequencer_cosim
 .csparam check_at={t_check}
 
 .control
-save v(pd) v(bias_ready) v(clk_out) v(clk_valid) v(vref_source)
+save v(pd) v(bias_ready) v(clk_out) v(clk_valid) v(vref_src)
 
 * XSPICE devices force trtol to 1, which doubles the run time. We set it back
 * to the default that the analog-only benches use. A maximum step of 0.5 ns
@@ -83,7 +66,7 @@ let t_vref_lost = -1
 let t_ready_lost = -1
 let t_cleared = -1
 let v_cleared = -1
-meas tran t_vref_lost when v(vref_source)=$&vref_half fall=1
+meas tran t_vref_lost when v(vref_src)=$&vref_half fall=1
 meas tran t_ready_lost when v(bias_ready)=$&half fall=1 td=$&loss_at
 meas tran t_cleared when v(clk_valid)=$&half fall=1 td=$&loss_at
 meas tran v_cleared find v(clk_valid) at=$&check_at

@@ -83,6 +83,18 @@ Leakage and switched references in bias_start
    at ss_cold, so their gates now sit at VSS and their sinks are opened instead. Pull-ups on
    detector nodes fed the references backwards (0.77 uA at tt) and were removed.
 
+BIAS_READY and CLK_OUT pulses on a supply ramp
+   With the supply ramped from 0 to 1.2 V in 1 us and PD held low, BIAS_READY rose with VDD
+   at about 0.4 V, CLK_OUT pulsed once at 0.55 V, and BIAS_READY fell again until the bias
+   came up at 1.1 us (``supply_ramp`` bench, tt). The detector node ready_det means "not
+   ready" when high, but it starts at 0 V and its only pull-ups are the two 0.3 um x 20 um
+   reference devices, which cannot follow a fast ramp. release_det had the same fault, so the
+   kick stayed disarmed at power-up. A 4 um x 4 um PMOS gate capacitor from each node to VDD
+   now carries it up with the supply. BIAS_READY then rises once, at 1.20 V (tt), 1.08 V
+   (ss_cold) and 1.30 V (ff_hot), and CLK_OUT stays low before it. Scratch runs at tt gave
+   the same with a 100 ns ramp. With a 10 us ramp BIAS_READY rises once at 0.73 V, because
+   the replica current has passed its threshold by then, which is below the operating range.
+
 Kick overshoot
    The kick's edge on VP pulled REPL and the mirror drains below ground, so the kick ran on to
    three times its level. A small pre-bias on REPL and clamps on the long devices' drains

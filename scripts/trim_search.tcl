@@ -17,8 +17,8 @@ namespace eval trim_search {
         from 1.8e-6 \
         to 3.0e-6]
 
-    # Hand-written levels, relative to the project root
-    variable levels {spice/vi_converter.spice spice/osc_core.spice spice/wake_osc.spice}
+    # The whole-macro decks' fixture, relative to the project root
+    variable fixture benches/fixture.sp
 }
 
 proc trim_search::fail {message} {
@@ -36,7 +36,7 @@ proc trim_search::environment {name} {
 # Include lines shared by every deck. The kit inverters come from
 # SIGNOFF_NETLIST when the bench lists them, and from the kit otherwise.
 proc trim_search::includes {root} {
-    variable levels
+    variable fixture
 
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -58,55 +58,33 @@ proc trim_search::includes {root} {
         lappend lines ".include \"$library\""
     }
 
-    foreach level $levels {
-        set path [file join $root $level]
-        if {![file isfile $path]} {
-            error "$path: no such file"
-        }
-        lappend lines ".include \"$path\""
+    set path [file join $root $fixture]
+    if {![file isfile $path]} {
+        error "$path: no such file"
     }
+    lappend lines ".include \"$path\""
     return [join $lines "\n"]
 }
 
-# Whole-macro deck at one code. PD and TRIM go through kit inverters, so
-# each source drives the complement of its pin.
+# Whole-macro deck at one code, on the fixture of the osc bench
 proc trim_search::deck {includes code data} {
     variable stimulus
     dict with stimulus {}
-
-    set trims ""
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? "0" : "{vdd}"}]
-        append trims "Vtrim$bit trim${bit}_n 0 $level\n"
-        append trims "xtrim$bit TRIM$bit trim${bit}_n drivers 0 sg13g2_inv_1\n"
-    }
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown corner"}]
 
     return [string map [list \
-        @corner@ $corner @code@ $code @includes@ $includes @trims@ $trims @data@ $data \
+        @corner@ $corner @code@ $code @includes@ $includes @data@ $data \
         @release@ $release @released@ [expr {$release + $edge}] \
         @step@ $step @stop@ $stop @save_from@ $save_from] {* wake_osc trim search, code @code@, @corner@
-@includes@
+.param code=@code@
 
-* Supply and reference
-Vsupply supply 0 {vdd}
-Rsupply supply supply_l 1
-Lsupply supply_l VDD 1n
-Vref vref_source 0 {vref}
-Rref vref_source VREF 10k
-
-* Input drivers on their own supply, so that only the macro draws from VDD
-Vdrivers drivers 0 {vdd}
+vsup vsup 0 {vdd}
+vref vref_src 0 {vref}
 
 * PD high through the operating point, then released
-Vpd pd_n 0 PWL(0 0 @release@ 0 @released@ {vdd})
-xpd PD pd_n drivers 0 sg13g2_inv_1
+vpd pd_n 0 pwl(0 0 @release@ 0 @released@ {vdd})
 
-* Trim code @code@
-@trims@
-* Macro and clock load
-xdut VDD 0 VREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK_OUT BIAS_READY wake_osc
-Cload CLK_OUT 0 100f
+@includes@
 
 .control
 set num_threads=1

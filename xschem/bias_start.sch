@@ -436,3 +436,15 @@ C {iopin.sym} -400 -210 0 0 {name=p4 lab=VP}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=REPL}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=VBP}
 C {opin.sym} -400 -120 0 0 {name=p7 lab=BIAS_READY}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2340 0 0 {name=MCRD l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2310 0 1 {name=l901 lab=VDD}
+C {lab_pin.sym} 1580 2340 0 0 {name=l902 lab=ready_det}
+C {lab_pin.sym} 1620 2370 0 1 {name=l903 lab=VDD}
+C {lab_pin.sym} 1620 2340 0 1 {name=l904 lab=VDD}
+T {gate cap to VDD: ready_det follows a fast supply ramp, which MRU1 and MRU2 are too weak to do, so BIAS_READY stays low} 1540 2390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 1820 0 0 {name=MCRL l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2240 1790 0 1 {name=l905 lab=VDD}
+C {lab_pin.sym} 2200 1820 0 0 {name=l906 lab=release_det}
+C {lab_pin.sym} 2240 1850 0 1 {name=l907 lab=VDD}
+C {lab_pin.sym} 2240 1820 0 1 {name=l908 lab=VDD}
+T {as MCRD: release_det starts high, so the kick is armed at power-up} 2160 1870 0 0 0.15 0.15 {}
