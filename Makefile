@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl test sim signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -37,3 +37,31 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# osc_core: the hand-written level with the comparator below it, and its
+# layout drawn by one Magic script. The xschem netlist leaves its own
+# subcircuit lines commented, so they are restored here.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+build/netlist/comparator_subckt.spice: build/netlist/comparator.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+build/netlist/osc_core.spice: spice/osc_core.spice build/netlist/comparator_subckt.spice
+	cat $^ > $@
+
+layout: build/netlist/osc_core.spice build/layout/osc_core.gds
+
+build/layout/osc_core.gds: layout/osc_core.tcl build/netlist/comparator.spice
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core.tcl < /dev/null \
+	  > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@
+
+layout-png: doc/osc_core_layout.png
+
+doc/osc_core_layout.png: scripts/layout_png.py build/layout/osc_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/osc_core.gds $@

@@ -5,6 +5,7 @@
 vsup vsup 0 {vdd}
 rsup vsup vdd_r 1
 lsup vdd_r vdd 1n
+rdamp vdd_r vdd 30
 vdrv vdrv 0 {vdd}
 
 * bias lines as bias_start and the loop would set them
@@ -31,7 +32,6 @@ xlatch vdd 0 cmp1 cmp2 ready pd q qb rst1 rst2 sr_latch
 xdriver vdd 0 q clk_out clock_driver
 cload clk_out 0 100f
 
-.include ../spice/osc_core.spice
 
 .control
 set num_threads=1

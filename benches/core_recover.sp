@@ -4,6 +4,7 @@
 vsup vsup 0 {vdd}
 rsup vsup vdd_r 1
 lsup vdd_r vdd 1n
+rdamp vdd_r vdd 30
 vdrv vdrv 0 {vdd}
 
 * bias lines as bias_start and the loop would set them
@@ -33,7 +34,6 @@ cload clk_out 0 100f
 * both ramps held above VREF through the operating point, released at t = 0
 .ic v(ramp1)=0.6 v(ramp2)=0.6
 
-.include ../spice/osc_core.spice
 
 .control
 set num_threads=1

@@ -1,9 +1,11 @@
 * Whole-macro fixture: the board around wake_osc
 * Each deck adds its own sources: vsup (supply), vref_src (reference) and pd_n (PD, inverted).
 
-* supply through the bond wire
-rsup vsup vdd_r 1
-lsup vdd_r vdd 1n
+* supply through the bond wire's resistance
+rsup vsup vdd 1
+
+* pad and die capacitance on the supply pin
+cdie vdd 0 1p
 
 * stimulus drivers on their own supply, so that only the macro is measured
 vdrv vdrv 0 {vdd}
@@ -31,5 +33,4 @@ xdut vdd 0 vref pd trim0 trim1 trim2 trim3 trim4 clk_out bias_ready wake_osc
 cload clk_out 0 100f
 
 .include ../spice/vi_converter.spice
-.include ../spice/osc_core.spice
 .include ../spice/wake_osc.spice

@@ -46,18 +46,10 @@ cw_src src 0 10f
 cw_repl repl 0 5f
 cw_vbp vbp 0 10f
 
-* timing capacitors with their reset switches, as in osc_core
-xc1 ramp1 0 cap_cmim w=32u l=32u m=1
-xc2 ramp2 0 cap_cmim w=32u l=32u m=1
-xsw1 ramp1 rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsw2 ramp2 rst 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* the real core on VBP, with both capacitors held in reset
+xcore vdd 0 vref vbp pd ramp1 ramp2 rst rst cmp1 cmp2 osc_core
 
-* four comparator tail units on VBP
-xtail1 tail_d vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
-xtail2 tail_d vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
-xtail3 tail_d vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
-xtail4 tail_d vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
-xtail_load tail_d tail_d 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+.include ../spice/osc_core.spice
 
 .control
 set num_threads=1

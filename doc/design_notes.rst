@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Failures met while building the first whole circuit, each with its cause and the fix now in
-the design. Figures name the run that gave them. All of them are schematic simulations.
+Failures met while building the circuit, each with its cause and the fix now in the design.
+Figures name the run that gave them and say whether they come from the schematic or the
+extracted core.
 
 Comparator
 ----------
@@ -33,6 +34,80 @@ Offset against speed
    sigma (12 samples at tt) and the delay is 5.0 to 5.4 ns at the three corners. Each
    comparator draws about 45 uA, above the 40 uA of the plan, and the whole macro stays
    within the running-current limit.
+
+Delay set the drift (second attempt)
+   The first circuit's comparator took 5.27 to 5.65 ns at the three corners on the
+   ``comparator`` bench as it is now (the core's leg current and timing capacitor on INP,
+   5 pF on VREF), and that delay grew by about 0.8 ns from -40 C to 105 C. The loads and
+   mirrors are now shorter (M3 and M4 2.5 um x 2.25 um, M5 and M6 1.4 um x 2.25 um, M7 to
+   M10 1 um x 0.75 um), the tail has a seventh unit, and the regenerative stage and buffer
+   were resized for speed. The delay is 3.61 ns (tt), 3.91 ns (ss_cold) and 3.80 ns (ff_hot),
+   the offset 1.32 mV sigma (30 samples at tt, against 1.58 mV for the old sizes on the same
+   bench), and each comparator draws 57.8 uA at tt and 67.3 uA at ff_hot (schematic). An
+   eighth unit pushed the input pair out of saturation and raised the offset to 1.85 mV. The
+   3 ns of the ``comparator_delay`` row needs about 85 uA a comparator at this offset (R3-3),
+   so the row stays open. The faster comparator also loads the ramp more: at low INP its
+   input pair carries the whole tail in triode, which adds about 100 fF, so the core period
+   at tt moved only from 110.38 to 110.58 ns (``core`` bench, schematic).
+
+Input capacitance over temperature
+   The ramp is not set by the timing capacitor alone. On the ``comparator`` bench (10.3 uA
+   into the capacitor and reset switch, tt, 1.08 V) the slope is 6.29 mV/ns at -40 C,
+   6.10 mV/ns at 27 C and 5.97 mV/ns at 105 C, and 6.655 mV/ns at all three with the
+   comparator's input moved off the ramp (scratch runs of the same deck). The comparator adds
+   90 fF at -40 C and 177 fF at 105 C. While INP is low, M1A and M1B carry the whole tail
+   with only about 0.1 V across them, so they sit in triode and their gate-drain capacitance
+   lands on the ramp, more so at 105 C where the PMOS threshold is lower. With the delay this
+   makes release-to-decision time 50.88, 52.03 and 52.99 ns at -40, 27 and 105 C (1.2 V),
+   about -300 ppm/K, the largest drift term. Lower-voltage loads keep the pair saturated:
+   M3 and M4 at 5 um x 1.125 um (mirrors and M20 in proportion) gave 49.25 to 49.72 ns over
+   the same range, but the offset rose to 1.82 mV sigma (30 samples), and 4 um x 1.5 um gave
+   49.48 to 50.58 ns at 1.54 mV. Both were left out, because mismatch_spread has only about
+   30 % of its limit to spare (0.47 % sigma/mean, 29 samples of the ``mc`` bench, schematic).
+
+Drift breakdown
+   At code 16 and tt the drift bench gave +1.61 % (-40 C, 1.08 V), +3.14 % (-40 C,
+   1.32 V), -3.24 % (105 C, 1.08 V) and -2.07 % (105 C, 1.32 V) on the schematic core with
+   the new comparator and the rhigh share, against +1.4, +2.8, -4.3 and -3.2 % for the first
+   circuit. The terms, each from its own run:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15 15 15
+
+      * - Term (run)
+        - -40 C, 1.08 V
+        - -40 C, 1.32 V
+        - 105 C, 1.08 V
+        - 105 C, 1.32 V
+      * - R16 with the rhigh share, +22 ppm/K (trim_resistor alone)
+        - -0.1 %
+        - -0.1 %
+        - -0.4 %
+        - -0.4 %
+      * - C, cap_cmim at +3.6 ppm/K (kit figure)
+        - 0.0 %
+        - 0.0 %
+        - 0.0 %
+        - 0.0 %
+      * - ramp with the comparator's input and delay at a fixed 10.3 uA (comparator bench,
+          release to decision, 52.03 ns at 27 C and 1.2 V)
+        - +2.0 %
+        - +2.4 %
+        - -1.8 %
+        - -1.9 %
+      * - rest: loop gain, mirror, latch, reset and supply (drift bench less the terms above)
+        - -0.3 %
+        - +0.8 %
+        - -1.0 %
+        - +0.2 %
+
+   Without the rhigh share R16 would add -1.4 % at 105 C and +0.8 % at -40 C. The ramp term
+   is mostly the comparator's input capacitance (see below), which the faster comparator
+   did not reduce. The rest carries most of the supply coefficient, about +1 % from 1.08 to
+   1.32 V, from the latch, reset and driver delays and the bias. The extracted core adds
+   delay on top: ss_cold gave 3.43 % (105 C, 1.08 V) in the sign-off run of this commit.
+   The aim of 3 % at each corner is not reached, and the drift row stays open (attempt 2).
 
 Comparator leakage in power-down
    With VBP pulled to VDD the tails were off, yet each comparator drew 214 nA at ff_hot,
@@ -76,6 +151,27 @@ Phase margin
    the margin was 3 to 30 degrees. 6 pF from VP to VDD and a one-unit OTA tail give 65.5 to
    69.1 degrees (``vi_loop`` bench, worst of codes 0, 16 and 31).
 
+Loop gain at hot (second attempt)
+   The loop gain is 50.6, 51.4 and 48.0 dB at tt, ss_cold and ff_hot (worst code, code 31,
+   ``vi_loop`` bench on the extracted core) and 33.7 dB at ss, 1.08 V, 105 C. At ff_hot the
+   OTA's output NMOS reach a gm/gds of only 35 to 39 at any length at these currents. At
+   the ss crossing, code 31 puts VP near 0.3 V and the output sink in triode. About 60
+   single-stage resizings in scratch runs reached 49.6 to 50.5 dB at the crossing, but with
+   54 to 61 degrees of margin, and restoring the margin needed 9.6 pF or more at VP, which
+   made the kick too slow for the 600 ns start-up at ss_cold. A two-stage Miller OTA with
+   feed-forward gave 76.9 to 94.2 dB with 70 to 86 degrees and the same offset, but its
+   Miller capacitor coupled the kick's edge into the first stage, and start-up at ss_cold
+   failed (714 ns, 218 mV at 1.2 us) while a near-identical variant passed. The OTA was
+   left as it was. The next attempt needs the two-stage OTA designed together with the kick,
+   or a wider source device in pmos_mirror to lift VP at the ss crossing.
+
+rhigh share in R16
+   R16 now has 1.36 kohm of rhigh (4.4 um x 4.2 um, 18.5 um2) in series with the rppd base.
+   Its coefficient fell from +151 to +22 ppm/K from -40 to 105 C (trim_resistor alone at
+   tt, scratch deck, temperature set after ``reset``). R16 is 25.93, 28.73 and 23.33 kohm at
+   tt, ss_cold and ff_hot. The trim picks moved from 27 and 4 to 28 and 3 at ss_cold and
+   ff_hot (``trim`` bench, schematic core), one code each, so the share stays at 5 %.
+
 Leakage and switched references in bias_start
    Long NMOS leaks about 28 nA/um at ff_hot, and the kick device leaked 0.6 uA into VP. Short
    series switches now open those paths in power-down. Weak long PMOS references that were
@@ -100,10 +196,138 @@ Kick overshoot
    three times its level. A small pre-bias on REPL and clamps on the long devices' drains
    hold them.
 
+Ramp start (second attempt)
+   Each ramp dips to -1.54 mV just after its reset switch opens (``core`` bench, extracted
+   core, tt). Dummy devices on RAMP1 and RAMP2 in pmos_mirror, drain and source on the ramp
+   and gate on the local complement of RST, were tried in scratch runs of the same bench:
+   PMOS of 1, 2 and 4 um gave -1.33, -1.23 and -1.16 mV, and NMOS of 0.5, 1 and 2 um gave
+   -1.38, -1.29 and -1.21 mV. The return falls off with size, so the dip is not the
+   switches' charge alone. The other ramp's reset lands on the same edge and couples
+   through 5.1 fF of wiring (about -1 mV for its 0.3 V step), and the schematic, which has no
+   such wiring, still gave -1.73 mV. No dummies were kept. The offset is the same on every
+   cycle, so it moves the frequency by about 0.5 %, which the trim takes up.
+
 Mirror ratios in weak inversion
    A 4 um copy of a 1 um diode gave 5.4 times the current, not 4. Every copy is now made of
    identical unit devices. The 2 um PD switches put 0.27 % sigma between source and leg, so
    they are now 8 um, and source to leg is 0.185 % sigma (60 seeds in a scratch run at tt).
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of process, supply and
+temperature, outside CI, by ``tclsh scripts/crossings.tcl``. It writes a configuration with
+the specification's corners, the two extra resistor and capacitor corners, and the
+project's benches, and calls ``signoff sim build/crossings/crossings.toml comparator vi_loop
+startup core osc pd [trim] --corner CORNER --at NAME=VALUE --samples 0``. The runs use the
+extracted core and the circuit of this commit, with the fixture's bond wire still at 1 ohm
+and 1 nH (the 1 nH was dropped afterwards). The script was stopped for time after three
+crossings, so the two typical-transistor cases with resistors and capacitors at opposite
+extremes (wcs resistors with bcs capacitors, and the reverse) have not been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - ss, 1.08 V, 105 C (``--corner ss_cold --at temp=105``)
+     - ff, 1.32 V, -40 C (``--corner ff_hot --at temp=-40``)
+     - ff, 1.08 V, 105 C (``--corner ff_hot --at vdd=1.08``)
+   * - frequency at code 16
+     - 8.08 MHz
+     - 12.47 MHz
+     - 11.74 MHz
+   * - trim pick (frequency, step)
+     - code 31 (10.00 MHz, 1.45 %), outside 2 to 29
+     - code 0 (10.23 MHz, 1.10 %), outside 2 to 29 and above 10.2 MHz
+     - not run
+   * - V-to-I loop gain, worst code
+     - 33.7 dB (code 31)
+     - 53.9 dB
+     - 37.9 dB
+   * - phase margin, worst code
+     - 72.7 deg
+     - 62.1 deg
+     - 70.1 deg
+   * - BIAS_READY, worst code
+     - 576 ns
+     - 222 ns
+     - 344 ns
+   * - resistor top 1 us after release, worst code
+     - 289.9 mV (code 31), below 290 mV
+     - 299.5 mV
+     - 298.1 mV
+   * - comparator delay
+     - 4.79 ns
+     - 3.01 ns
+     - 3.88 ns
+   * - running current
+     - 173.9 uA
+     - 248.5 uA
+     - 243.1 uA
+   * - power-down current
+     - 35.3 nA
+     - 8.7 nA
+     - 334.7 nA
+
+Every block works at these three crossings. The trim range does not reach 10 MHz with two
+codes to spare at the first two, and at ff, 1.32 V, -40 C code 0 still runs 2.3 % fast, so
+freq_trimmed would miss there. At ss, 1.08 V, 105 C, code 31 leaves the OTA's output sink in
+triode (VP near 0.3 V), which lowers the loop gain to 33.7 dB and the resistor top to
+289.9 mV. These cases stand in signoff/pending under ``crossing:`` keys.
+
+Layout of osc_core
+------------------
+
+osc_core is drawn by layout/osc_core.tcl with the kit's Magic device generators. The two
+comparators are one layout placed twice in the same orientation, at x = -13.5 um and
++13.5 um about the core's axis, with the timing array above them and a column of VREF
+decoupling units on each side. The placement, top to bottom in the comparator, is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Group
+     - Placement
+   * - MT1 to MT7, MTS
+     - tail row with a dummy at each end, MTS on its left; INP comes down the axis
+   * - input quad
+     - upper row M1A x4 then M2A x4, lower row M2B x4 then M1B x4, dummies at the row ends,
+       INP and INN tracks in the channel between the rows
+   * - quad diagonals
+     - INP: M1A upper left with M1B lower right. INN: M2A upper right with M2B lower left
+   * - M3, M4
+     - one row, M3 M3 M4 M4 (1.25 um fingers), dummies
+   * - M6A, M5B and M5A, M6B
+     - two rows, M6A M6A M5B M5B and M5A M5A M6B M6B (0.7 um fingers), dummies
+   * - M7 to M10
+     - one row, M7 M7 M8 M8 M10 M10 M9 M9 (0.5 um fingers), dummies
+   * - regenerative stage
+     - M20, the M11 and M12 row, M21 side by side, then M13 M22 M23 M14 in one row
+   * - output buffer
+     - M16 M15 with M19 beside them, then M17 M18, then M25 M24
+   * - C1, C2
+     - 4 x 6 array of 16 um units at a 20 um pitch with a ring of dummy units, B B A A over
+       A A B B (A is C1), each pair of units joined by a short TopMetal2 link
+   * - reset switches
+     - beside each ramp line, above its comparator
+   * - RAMP1, RAMP2
+     - straight down each comparator's axis from the array, mirror images of each other
+
+Every pair in the comparator is mirrored about its axis with dummies. M3 and M4 take a row of
+their own, because a generator row has one finger width. The ramps' wiring is 30.01 and
+30.14 fF, and each couples 5.13 fF to the other (extraction of the drawn core).
+
+Wiring slowed the comparator
+   The first drawing put 50.8 and 41.1 fF of wiring on RAMP1 and RAMP2, 26 fF on D1 and D2
+   and 5 to 7 fF on A, B, R1, R2 and X. The ``core`` bench at tt gave a period of 118.2 ns
+   on the extracted core against 108.3 ns with its wiring capacitors removed and 110.2 ns for
+   the schematic. The later stages run at a few uA, so each fF on them costs tens of ps.
+   The second drawing keeps those nets short and off the wide supply lines, gives both ramps
+   mirrored routes, and joins the capacitor bottom plates with narrow straps. The period is
+   113.81 ns against 110.57 ns for the schematic (+2.9 %), with A and B at 1.56 fF, R1 and R2
+   at 3.2 fF, D1 and D2 at 19.6 fF and the total wiring down from 528 to 368 fF.
 
 Sequencer and measurement
 -------------------------
@@ -122,6 +346,24 @@ Timestep too small
    comparator decisions, and the wake deck also failed at ff_hot with 0.25 ns. A trim run at
    ss_cold lost its operating point at code 28 in the same way. Every run now has a 1 Tohm
    ``rshunt``, which adds well under 1 nA to the power-down current.
+
+Bond wire inductance and the solver
+   With the extracted core, whole-macro runs stopped now and then with "timestep too small"
+   at vdd_r, the node between the bond wire's 1 ohm and 1 nH: mc samples 3, 5 and 24, the
+   drift bench at tt and one trim code at ff_hot, in two sign-off runs. A 30 ohm damping
+   resistor across the inductor and 1 pF on the supply pin each cleared one sample but not
+   the next. The fixture now keeps the wire's 1 ohm and 1 pF of pad and die capacitance and
+   drops the 1 nH, which at about 1 mA/ns of supply current edges moves VDD by about 1 mV.
+   Sample 5 then finishes (scratch run). The extracted core also needs ``cshunt=1e-16``
+   (0.1 fF on each node) in every run. Without it the ``osc`` bench at tt stopped at 2.3 us.
+
+Operating point at ss_cold
+   With R16 moved by 0.8 um of base length, every whole-macro deck at ss_cold lost its
+   operating point (gmin and source stepping failed, then the transient fallback stopped
+   with "timestep too small"), while the same deck had converged a run earlier, and the
+   startup bench failed its fourth operating point in the same way. ``itl1=1000 itl6=1000``
+   and ``noopiter``, which goes straight to gmin stepping, are set for every run. The
+   startup deck at ss_cold then converges on every code (scratch run).
 
 Quoting in post commands
    signoff runs ``post`` through ``bash -c``, so an unquoted ``v(clk_out)`` was a shell syntax

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by reading and hand arithmetic against the
 specification, the locked limits and the kit's model files. A second reading of the plan
-added the cases R2-1 and R2-2. Each line gives the failing case, its severity, the fix that
+added the cases R2-1 and R2-2, and a reading of the first whole circuit added R3-1 to R3-5.
+Each line gives the failing case, its severity, the fix that
 is now in the design (or the reason for none) and the bench or run that covers it.
 
 .. list-table::
@@ -105,3 +106,38 @@ is now in the design (or the reason for none) and the bench or run that covers i
        the latch resolves.
      - ``core_recover`` bench, which starts with both capacitors above VREF, and its row
        ``core_recovery`` (103 to 121 ns period in the CI run)
+   * - R3-1
+     - rhigh spreads about 25 % over the resistor corners against 10 % for rppd, so each 10 %
+       of rhigh in R16 moves the picked code by about three codes at ss_cold and ff_hot,
+       which already sat at codes 27 and 4.
+     - breaks the trim code margin, erodes trimmed frequency
+     - The rhigh share is 1.36 kohm, 5.2 % of R16, sized for the trim row. The faster
+       comparator and the loop gain carry the rest of the drift.
+     - ``trim`` bench at every corner (``trim_code_margin``, ``trim_step``), and the trim picks
+       at the crossings in the design notes
+   * - R3-2
+     - A model with C from one bias and the comparator delay from one slope gave 10.41 MHz
+       where the transistors gave 10.005 MHz.
+     - breaks model agreement
+     - C and the delay are to be fitted together from the core bench on the extracted core.
+     - not covered yet: the model is not built (``model_agreement`` and ``model`` in the
+       pending list)
+   * - R3-3
+     - A 3 ns comparator at the same offset needs about 85 uA, which uses up the running
+       current, and widening its PD switch with it breaks the power-down current.
+     - erodes running current, breaks power-down current
+     - The comparator aims at about 4 ns, and the PD switch stays 20 um wide.
+     - ``comparator`` bench (``delay_ns``, ``offset_mv``, ``current_ua``), ``osc``
+       (``run_current``) and ``pd`` (``pd_current``)
+   * - R3-4
+     - rhigh mismatches about three times worse than rppd for the same area.
+     - erodes mismatch spread
+     - The rhigh segment is 4.4 um x 4.2 um (18.5 um2).
+     - ``mc`` bench, 30 samples (``mismatch_spread``)
+   * - R3-5
+     - A quad with the A units on one diagonal put both devices of each input in one row, and
+       neither LVS nor a capacitance-only extraction can see it.
+     - breaks common centroid unseen
+     - M1A and M1B (INP) sit on one diagonal, M2A and M2B (INN) on the other.
+     - placement table in the design notes and the layout plot, read against the layout
+       script

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Tail: six VBP units, 30 uA, for speed at the small overdrive of the ramp. Every PMOS but the output inverter hangs on the PD switch, because long NMOS devices leak at 105 C} -80 -140 0 0 0.25 0.25 {}
+T {Tail: seven units of the VBP diode, about 31 uA at tt. The seventh unit raises gm1 against the mirror offsets. Every PMOS but the output inverter hangs on the PD switch, because long NMOS devices leak at 105 C} -80 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MT1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=TAILS}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=VBP}
@@ -35,12 +35,18 @@ C {lab_pin.sym} 1220 -90 0 1 {name=l224 lab=TAILS}
 C {lab_pin.sym} 1180 -60 0 0 {name=l225 lab=VBP}
 C {lab_pin.sym} 1220 -30 0 1 {name=l226 lab=TAIL}
 C {lab_pin.sym} 1220 -60 0 1 {name=l227 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -60 0 0 {name=MTS l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 -90 0 1 {name=l300 lab=VDD}
-C {lab_pin.sym} 1420 -60 0 0 {name=l301 lab=PD}
-C {lab_pin.sym} 1460 -30 0 1 {name=l302 lab=TAILS}
-C {lab_pin.sym} 1460 -60 0 1 {name=l303 lab=VDD}
-T {Input quad: units A and B of each side sit on the diagonals. 3x minimum length, 15.6 um2 a side for about 0.7 mV sigma} -80 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -60 0 0 {name=MT7 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -90 0 1 {name=l228 lab=TAILS}
+C {lab_pin.sym} 1420 -60 0 0 {name=l229 lab=VBP}
+C {lab_pin.sym} 1460 -30 0 1 {name=l230 lab=TAIL}
+C {lab_pin.sym} 1460 -60 0 1 {name=l231 lab=VDD}
+T {PD switch: 20u x 0.13u drops about 7 mV at tt and carries most of the power-down leakage at ff_hot} 1640 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -60 0 0 {name=MTS l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -90 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 1660 -60 0 0 {name=l301 lab=PD}
+C {lab_pin.sym} 1700 -30 0 1 {name=l302 lab=TAILS}
+C {lab_pin.sym} 1700 -60 0 1 {name=l303 lab=VDD}
+T {Input quad: M1A and M1B (INP) on one diagonal, M2A and M2B (INN) on the other. 3x minimum length, 18.7 um2 a side for about 0.65 mV sigma} -80 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=M1A l=0.39u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} -20 180 0 0 {name=l14 lab=INP}
@@ -61,75 +67,76 @@ C {lab_pin.sym} 740 150 0 1 {name=l25 lab=TAIL}
 C {lab_pin.sym} 700 180 0 0 {name=l26 lab=INN}
 C {lab_pin.sym} 740 210 0 1 {name=l27 lab=D2}
 C {lab_pin.sym} 740 180 0 1 {name=l28 lab=VDD}
-T {Diode loads keep stage one linear and fast} -80 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Diode loads 2.5u x 2.25u: the length sets their share of the offset, and the narrow width keeps D1 and D2 light and leaves the input pair about 0.2 V of drain headroom at balance at ff_hot} -80 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=2.25u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l29 lab=D1}
 C {lab_pin.sym} -20 400 0 0 {name=l30 lab=D1}
 C {lab_pin.sym} 20 430 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 400 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 400 0 0 {name=M4 l=2.25u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 370 0 1 {name=l33 lab=D2}
 C {lab_pin.sym} 220 400 0 0 {name=l34 lab=D2}
 C {lab_pin.sym} 260 430 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 260 400 0 1 {name=l36 lab=VSS}
-T {Stage two: half-size copies of the loads into PMOS mirrors give two high-gain outputs A and B} 400 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=M5A l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Stage two: copies at 0.56 of the load width and the same length, about 8 uA a branch at balance. More width costs current, less raises the offset} 400 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 0 0 {name=M5A l=2.25u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 370 0 1 {name=l37 lab=A}
 C {lab_pin.sym} 460 400 0 0 {name=l38 lab=D1}
 C {lab_pin.sym} 500 430 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 500 400 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=M5B l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=M5B l=2.25u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 370 0 1 {name=l41 lab=E}
 C {lab_pin.sym} 700 400 0 0 {name=l42 lab=D1}
 C {lab_pin.sym} 740 430 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 740 400 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=M6A l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=M6A l=2.25u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 370 0 1 {name=l45 lab=F}
 C {lab_pin.sym} 940 400 0 0 {name=l46 lab=D2}
 C {lab_pin.sym} 980 430 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 980 400 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M6B l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M6B l=2.25u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l49 lab=B}
 C {lab_pin.sym} 1180 400 0 0 {name=l50 lab=D2}
 C {lab_pin.sym} 1220 430 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1220 400 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 620 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS mirrors 1u x 0.75u keep E, F, A and B small, so A and B leave the rails quickly after the crossing} 400 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 620 0 0 {name=M7 l=0.75u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 590 0 1 {name=l53 lab=TAILS}
 C {lab_pin.sym} 460 620 0 0 {name=l54 lab=F}
 C {lab_pin.sym} 500 650 0 1 {name=l55 lab=F}
 C {lab_pin.sym} 500 620 0 1 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 620 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 620 0 0 {name=M8 l=0.75u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 590 0 1 {name=l57 lab=TAILS}
 C {lab_pin.sym} 700 620 0 0 {name=l58 lab=F}
 C {lab_pin.sym} 740 650 0 1 {name=l59 lab=A}
 C {lab_pin.sym} 740 620 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 620 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 620 0 0 {name=M9 l=0.75u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 590 0 1 {name=l61 lab=TAILS}
 C {lab_pin.sym} 940 620 0 0 {name=l62 lab=E}
 C {lab_pin.sym} 980 650 0 1 {name=l63 lab=E}
 C {lab_pin.sym} 980 620 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 620 0 0 {name=M10 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 620 0 0 {name=M10 l=0.75u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 590 0 1 {name=l65 lab=TAILS}
 C {lab_pin.sym} 1180 620 0 0 {name=l66 lab=E}
 C {lab_pin.sym} 1220 650 0 1 {name=l67 lab=B}
 C {lab_pin.sym} 1220 620 0 1 {name=l68 lab=VDD}
-T {Regenerative stage: minimum-size pair with cross-coupled and diode PMOS loads. Its tail copies D1 and D2 together, so it carries a fixed share of the preamplifier tail} 400 760 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M20 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Regenerative stage: its tail copies D1 and D2 together at one fifth of a load, so it carries a fixed share of the preamplifier tail. M11 and M12 are 0.35u long for a lower Vt, because A and B balance near 0.33 V at ss_cold. Its PMOS loads are minimum size for speed, with cross-coupled and diode devices equal, so any hysteresis comes from their mismatch} 400 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M20 l=2.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l69 lab=S}
 C {lab_pin.sym} -20 900 0 0 {name=l70 lab=D1}
 C {lab_pin.sym} 20 930 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 20 900 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 900 0 0 {name=M21 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 900 0 0 {name=M21 l=2.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 870 0 1 {name=l73 lab=S}
 C {lab_pin.sym} 220 900 0 0 {name=l74 lab=D2}
 C {lab_pin.sym} 260 930 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 260 900 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 900 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 900 0 0 {name=M11 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 870 0 1 {name=l77 lab=R1}
 C {lab_pin.sym} 460 900 0 0 {name=l78 lab=A}
 C {lab_pin.sym} 500 930 0 1 {name=l79 lab=S}
 C {lab_pin.sym} 500 900 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=M12 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 870 0 1 {name=l81 lab=R2}
 C {lab_pin.sym} 700 900 0 0 {name=l82 lab=B}
 C {lab_pin.sym} 740 930 0 1 {name=l83 lab=S}
@@ -154,27 +161,28 @@ C {lab_pin.sym} 1220 1070 0 1 {name=l97 lab=TAILS}
 C {lab_pin.sym} 1180 1100 0 0 {name=l98 lab=R2}
 C {lab_pin.sym} 1220 1130 0 1 {name=l99 lab=R2}
 C {lab_pin.sym} 1220 1100 0 1 {name=l100 lab=VDD}
-T {Output buffer: PMOS pair into an NMOS mirror switches where R1 equals R2, then an inverter} 1400 760 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 900 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Output buffer: PMOS pair into an NMOS mirror switches where R1 equals R2, then an inverter. The 0.8u pair and 0.26u mirror pass current only around a decision, so they cost speed, not supply current} 1400 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 900 0 0 {name=M15 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 870 0 1 {name=l101 lab=TAILS}
 C {lab_pin.sym} 1420 900 0 0 {name=l102 lab=R2}
 C {lab_pin.sym} 1460 930 0 1 {name=l103 lab=X}
 C {lab_pin.sym} 1460 900 0 1 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 900 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 900 0 0 {name=M16 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 870 0 1 {name=l105 lab=TAILS}
 C {lab_pin.sym} 1660 900 0 0 {name=l106 lab=R1}
 C {lab_pin.sym} 1700 930 0 1 {name=l107 lab=Y}
 C {lab_pin.sym} 1700 900 0 1 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1100 0 0 {name=M18 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1100 0 0 {name=M18 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1070 0 1 {name=l109 lab=X}
 C {lab_pin.sym} 1420 1100 0 0 {name=l110 lab=Y}
 C {lab_pin.sym} 1460 1130 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1460 1100 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1100 0 0 {name=M17 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1100 0 0 {name=M17 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1070 0 1 {name=l113 lab=Y}
 C {lab_pin.sym} 1660 1100 0 0 {name=l114 lab=Y}
 C {lab_pin.sym} 1700 1130 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 1700 1100 0 1 {name=l116 lab=VSS}
+T {Output inverter: 0.6u over 0.3u for similar edges into the latch input} 1880 1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 900 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 870 0 1 {name=l117 lab=VDD}
 C {lab_pin.sym} 1900 900 0 0 {name=l118 lab=X}

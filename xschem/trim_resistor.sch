@@ -4,11 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {Base segment: base_length sets R_base (21.0 kohm), so R16 is 26.3 kohm, set from the delays of the whole circuit at typical} -80 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RB w=2e-6 l=base_length model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=TOP}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=tap31}
-T {R_base, 2 um wide for matching and a 15 % tolerance} -60 50 0 0 0.15 0.15 {}
+T {Base segment: an rhigh share in series with the rppd. base_length sets R16 (26.0 kohm at typical, 27 C), set from the delays of the whole circuit with the extracted core at typical} -80 -130 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RH w=4.4e-6 l=share_length model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 1 {name=l85 lab=TOP}
+C {lab_pin.sym} 0 30 0 1 {name=l86 lab=base_joint}
+T {1.36 kohm, about 5 % of R16, takes the coefficient of R16 from about +150 to +25 ppm/K (tt, -40 to 105 C).
+Its +-25 % corner spread moves the picked code by about one at ss_cold and ff_hot,
+so a larger share would crowd codes 29 and 2.
+4.4 um x 4.2 um, since rhigh mismatches about three times worse than rppd} -60 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=RB w=2e-6 l=base_length model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 -30 0 1 {name=l1 lab=base_joint}
+C {lab_pin.sym} 1280 30 0 1 {name=l2 lab=tap31}
+T {R_base, 2 um wide for matching and a 15 % tolerance, shortened by the rhigh share} 1220 50 0 0 0.15 0.15 {}
 T {Bit 4: units 30 to 15} -80 130 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RU30 w=2e-6 l=unit_length model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 230 0 1 {name=l3 lab=tap31}
@@ -138,7 +145,7 @@ C {lab_pin.sym} 1260 1300 0 0 {name=l82 lab=TRIM0}
 C {lab_pin.sym} 1300 1330 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1300 1300 0 1 {name=l84 lab=VSS}
 T {as MB4} 1220 1350 0 0 0.15 0.15 {}
-C {code.sym} -400 1560 0 0 {name=params only_toplevel=false value=".param unit_length=2.733u base_length=161.2u"}
+C {code.sym} -400 1560 0 0 {name=params only_toplevel=false value=".param unit_length=2.733u base_length=144.7u share_length=4.2u"}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=TOP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=TRIM0}

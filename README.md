@@ -42,43 +42,47 @@ the preamplifier's gain of about 140 hides.
 
 ## Results
 
-Every figure below is from the schematic, since no layout is extracted yet. They come from the
-CI run of `signoff run signoff/wake_osc.toml` on the commit that added this table, whose
-own table is written to build/signoff/wake_osc/spec/table.md. Corners: tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 105 C,
-bcs). Rows that are not met stand in `signoff/pending`, and that run ended SIGNOFF OPEN.
+The comparators, timing capacitors, reset switches and VREF decoupling (osc_core) are drawn
+in Magic, and every whole-circuit figure below runs on that extracted layout (capacitance
+only), with the other cells as schematics. The figures come from `signoff run
+signoff/wake_osc.toml` on the circuit of the final commit, run on the working tree before it
+was committed. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors
+wcs) and ff_hot (ff, 1.32 V, 105 C, bcs). Cells marked "no value" were lost in that run to a
+solver failure, which the fixture and the solver options of the final commit address (design
+notes, "Bond wire inductance and the solver"). The CI run on a clean clone of that commit
+writes its own table to build/signoff/wake_osc/spec/table.md. Rows that are not met stand in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Oscillates, full-swing periods from 1.8 to 3.0 us | at least 8 | 11 | 9 | 12 | osc |
-| Frequency at code 16, before trim | 9.5 to 10.5 MHz at tt | 10.005 MHz | 8.479 MHz | 11.606 MHz | osc |
-| Duty cycle at code 16 | | 50.06 % | 50.09 % | 50.06 % | osc |
-| Frequency at the picked code | 9.8 to 10.2 MHz | 10.005 (code 16) | 9.943 (code 27) | 10.045 (code 4) | trim |
-| Trim step at the picked code | at most 1.7 % | 1.47 % | 1.68 % | 1.15 % | trim |
-| Drift at code 16 over 1.08 to 1.32 V and -40 to 105 C | at most 4 % | 4.26 % (not met) | 4.12 % (not met) | 4.50 % (not met) | drift |
-| Mismatch, sigma/mean of frequency, 30 samples | at most 0.667 % | 0.539 % | | | mc |
-| Mismatch, duty cycle of every sample | 47 to 53 % | 49.71 to 50.47 % | | | mc |
-| PD release to CLK_VALID | at most 2 us | 1.27 us | 1.52 us | 1.09 us | wake |
-| First valid period against settled | at most 2 % | 0.006 % | 0.005 % | 0.001 % | wake |
-| Running supply current | at most 250 uA at tt | 169.9 uA | 137.6 uA | 207.2 uA | osc |
-| Power-down current, analog blocks | at most 500 nA at ff_hot | | | 379 nA | pd |
-| V-to-I phase margin, worst of codes 0, 16, 31 | at least 60 deg | 67.5 deg | 65.5 deg | 69.1 deg | vi_loop |
-| V-to-I loop gain, worst of codes 0, 16, 31 | at least 50 dB (plan) | 50.8 dB | 51.4 dB | 48.6 dB (not met) | vi_loop |
-| PD release to BIAS_READY, worst of codes 0, 16, 31 | at most 600 ns | 289 ns | 387 ns | 211 ns | startup |
-| Resistor top 1 us after release | 290 to 310 mV | 299.2 mV | 299.2 mV | 299.0 mV | startup |
-| Comparator DC gain | at least 50 (plan) | 140 | 134 | 141 | comparator |
-| Comparator offset, sigma, 30 samples | at most 1.2 mV (plan) | 1.42 mV (not met) | | | comparator |
-| Comparator delay at 6.5 mV/ns | at most 3 ns (plan) | 5.23 ns (not met) | 5.50 ns (not met) | 5.56 ns (not met) | comparator |
-| Ramp start voltage | within 1 mV (plan) | -1.72 mV (not met) | -1.44 mV (not met) | -2.20 mV (not met) | core |
+| Frequency at code 16, before trim | 9.5 to 10.5 MHz at tt | 9.994 MHz | 8.40 MHz | 11.84 MHz | osc |
+| Drift at code 16 over 1.08 to 1.32 V and -40 to 105 C | at most 4 % | no value | 3.43 % | no value | drift |
+| PD release to CLK_VALID | at most 2 us | 1.13 to 1.56 us over the corners | | | wake |
+| First valid period against settled | at most 2 % | at most 0.002 % | | | wake |
+| Running supply current | at most 250 uA at tt | 203.0 uA | | | osc |
+| Power-down current | at most 500 nA at ff_hot | | | 391.6 nA | pd |
+| V-to-I phase margin, worst of codes 0, 16, 31 | at least 60 deg | 66.0 deg at worst | | | vi_loop |
+| V-to-I loop gain, worst of codes 0, 16, 31 | at least 50 dB (plan) | | | 48.0 dB (not met) | vi_loop |
+| Comparator offset, sigma, 30 samples | at most 1.2 mV (plan) | 1.32 mV (not met) | | | comparator |
+| Comparator delay on the core's ramp | at most 3 ns (plan) | 3.61 ns (not met) | 3.91 ns (not met) | 3.80 ns (not met) | comparator |
+| Supply ramp from 0 V in 1 us, BIAS_READY rises | exactly once | 1 | | | supply_ramp |
 
-The model, the sequencer's own bench and flow, the drawn core, the planted faults, the jitter
-estimate and the datasheet are not built yet. That CI run took 16 minutes on 8 cores, and a
-whole-macro transient of 3 us took 80 to 104 s on one thread.
+The comparator figures are from its schematic on the comparator bench, since the comparator
+sits inside the drawn core. osc_core alone is signed off by `signoff run
+signoff/osc_core.toml` (kind analog): zero DRC errors, an LVS match, and each comparator's
+trip point on a slow ramp within 3 mV of VREF on the extracted layout (0.72 to 2.11 mV over
+the three corners). The model, the sequencer's own bench and flow, the jitter estimate,
+two of the four planted faults and the datasheet are not built yet.
+
+CI time on 8 cores is recorded in the closing note of the issue that added this table. A
+`signoff run` of wake_osc took 18.5 minutes with the machine otherwise idle.
+
+![osc_core layout](doc/osc_core_layout.png)
 
 ## Running it
 
-The project needs the chip machine's tools on PATH: xschem, ngspice 45, Icarus Verilog, tclsh
-8.6 and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs the chip machine's tools on PATH: xschem, ngspice 45, Icarus Verilog, Magic,
+tclsh 8.6 and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under `$PDK_ROOT`.
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that
 every failing item stands in `signoff/pending` with its reason.
 
@@ -86,6 +90,9 @@ every failing item stands in `signoff/pending` with its reason.
 make sim     # netlists, RTL, and the osc bench at typical: frequency, duty cycle, current
 make test    # the measurement scripts on synthetic waveforms; ends with 'N passed, N failed'
 make signoff # signoff run signoff/wake_osc.toml
+make layout  # build/layout/osc_core.gds from layout/osc_core.tcl, and osc_core's netlist
+make layout-png  # doc/osc_core_layout.png with KLayout's Python module ($PYTHON_EXE)
+tclsh scripts/crossings.tcl  # block benches at the crossings, outside CI
 ```
 
 CI (`.ci/run`) builds everything from source, runs `make test`, prints `signoff/pending`, and
@@ -97,9 +104,10 @@ runs `signoff run` on every configuration in `signoff/`.
 |---|---|
 | xschem/ | leaf cells: ota, pmos_mirror, trim_resistor, bias_start, comparator, sr_latch, clock_driver |
 | spice/ | hand-written levels: vi_converter, osc_core, wake_osc, and the sequencer's d_cosim wrapper |
+| layout/ | osc_core.tcl, the Magic script that draws osc_core |
 | rtl/ | wake_sequencer.sv |
-| benches/ | ngspice decks, one for each bench of signoff/wake_osc.toml |
-| scripts/ | clock measurement, bench post scripts and the trim search (Tcl) |
-| tests/ | tests of the scripts; tests/cases holds the synthetic waveforms, made by tests/make_cases.tcl |
+| benches/ | ngspice decks, one for each bench, and fixture.sp, the board that every whole-macro deck includes |
+| scripts/ | clock measurement, bench post scripts, the trim search and the crossings runner (Tcl), and the layout plot (KLayout Python) |
+| tests/ | tests of the scripts; tests/cases holds the synthetic waveforms, made by tests/make_cases.tcl; tests/faults holds the planted faults |
 | doc/ | design review table and design notes |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (wake_osc, osc_core), the locked limits and the pending list |
