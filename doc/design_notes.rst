@@ -106,8 +106,13 @@ Drift breakdown
    is mostly the comparator's input capacitance (see below), which the faster comparator
    did not reduce. The rest carries most of the supply coefficient, about +1 % from 1.08 to
    1.32 V, from the latch, reset and driver delays and the bias. The extracted core adds
-   delay on top: ss_cold gave 3.43 % (105 C, 1.08 V) in the sign-off run of this commit.
-   The aim of 3 % at each corner is not reached, and the drift row stays open (attempt 2).
+   delay on top. On the extracted core the drift is 3.20 % at tt and 3.05 % at ff_hot
+   (``drift`` bench, ``signoff sim`` at each corner) and 3.43 % at ss_cold (sign-off run
+   before the bond wire's 1 nH was dropped), each worst at 105 C and 1.08 V except ff_hot,
+   worst at -40 C and 1.32 V. The row's 4 % is met at every corner, but the design's aim of
+   3 %, which keeps a quarter of the limit, is not. The next step is the comparator's input
+   capacitance, by an input stage whose pair stays saturated at low INP without the offset
+   cost of the lower-voltage loads tried here.
 
 Comparator leakage in power-down
    With VBP pulled to VDD the tails were off, yet each comparator drew 214 nA at ff_hot,

@@ -56,7 +56,7 @@ writes its own table to build/signoff/wake_osc/spec/table.md. Rows that are not 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Frequency at code 16, before trim | 9.5 to 10.5 MHz at tt | 9.994 MHz | 8.40 MHz | 11.84 MHz | osc |
-| Drift at code 16 over 1.08 to 1.32 V and -40 to 105 C | at most 4 % | no value | 3.43 % | no value | drift |
+| Drift at code 16 over 1.08 to 1.32 V and -40 to 105 C | at most 4 % | 3.20 % (1) | 3.43 % | 3.05 % (1) | drift |
 | PD release to CLK_VALID | at most 2 us | 1.13 to 1.56 us over the corners | | | wake |
 | First valid period against settled | at most 2 % | at most 0.002 % | | | wake |
 | Running supply current | at most 250 uA at tt | 203.0 uA | | | osc |
@@ -66,6 +66,10 @@ writes its own table to build/signoff/wake_osc/spec/table.md. Rows that are not 
 | Comparator offset, sigma, 30 samples | at most 1.2 mV (plan) | 1.32 mV (not met) | | | comparator |
 | Comparator delay on the core's ramp | at most 3 ns (plan) | 3.61 ns (not met) | 3.91 ns (not met) | 3.80 ns (not met) | comparator |
 | Supply ramp from 0 V in 1 us, BIAS_READY rises | exactly once | 1 | | | supply_ramp |
+
+(1) From `signoff sim signoff/wake_osc.toml drift` at that corner on the final commit's
+circuit and fixture, since that sign-off run lost these two corners. The drift row is met at
+every corner, but the design's aim of 3 % is not (design notes, "Drift breakdown").
 
 The comparator figures are from its schematic on the comparator bench, since the comparator
 sits inside the drawn core. osc_core alone is signed off by `signoff run
