@@ -225,10 +225,11 @@ temperature, outside CI, by ``tclsh scripts/crossings.tcl``. It writes a configu
 the specification's corners, the two extra resistor and capacitor corners, and the
 project's benches, and calls ``signoff sim build/crossings/crossings.toml comparator vi_loop
 startup core osc pd [trim] --corner CORNER --at NAME=VALUE --samples 0``. The runs use the
-extracted core and the circuit of this commit, with the fixture's bond wire still at 1 ohm
-and 1 nH (the 1 nH was dropped afterwards). The script was stopped for time after three
-crossings, so the two typical-transistor cases with resistors and capacitors at opposite
-extremes (wcs resistors with bcs capacitors, and the reverse) have not been run.
+extracted core and the circuit of this commit. The first three crossings ran with the
+fixture's bond wire still at 1 ohm and 1 nH (the 1 nH was dropped afterwards). The script
+was stopped for time after them, and the two typical-transistor cases with resistors and
+capacitors at opposite extremes were then run by the same ``signoff sim`` command on the
+final fixture.
 
 .. list-table::
    :header-rows: 1
@@ -275,11 +276,19 @@ extremes (wcs resistors with bcs capacitors, and the reverse) have not been run.
      - 8.7 nA
      - 334.7 nA
 
-Every block works at these three crossings. The trim range does not reach 10 MHz with two
+With typical transistors, wcs resistors and bcs capacitors (``--corner tt_rwcs_cbcs``) code
+16 gives 9.94 MHz, the loop gain is 51.4 dB and the margin 65.6 degrees, BIAS_READY comes at
+322 ns, the comparator delay is 3.56 ns and the running current 185.8 uA. With bcs resistors
+and wcs capacitors (``--corner tt_rbcs_cwcs``) the figures are 10.23 MHz, 49.7 dB, 70.0
+degrees, 368 ns, 3.66 ns and 224.1 uA. The trim bench was not run at these two.
+
+Every block works at all five crossings. The trim range does not reach 10 MHz with two
 codes to spare at the first two, and at ff, 1.32 V, -40 C code 0 still runs 2.3 % fast, so
 freq_trimmed would miss there. At ss, 1.08 V, 105 C, code 31 leaves the OTA's output sink in
 triode (VP near 0.3 V), which lowers the loop gain to 33.7 dB and the resistor top to
-289.9 mV. These cases stand in signoff/pending under ``crossing:`` keys.
+289.9 mV. The loop gain is also below the plan's 50 dB at ff, 1.08 V, 105 C and just below
+it with bcs resistors and wcs capacitors. These cases stand in signoff/pending under
+``crossing:`` keys.
 
 Layout of osc_core
 ------------------

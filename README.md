@@ -66,10 +66,15 @@ writes its own table to build/signoff/wake_osc/spec/table.md. Rows that are not 
 | Comparator offset, sigma, 30 samples | at most 1.2 mV (plan) | 1.32 mV (not met) | | | comparator |
 | Comparator delay on the core's ramp | at most 3 ns (plan) | 3.61 ns (not met) | 3.91 ns (not met) | 3.80 ns (not met) | comparator |
 | Supply ramp from 0 V in 1 us, BIAS_READY rises | exactly once | 1 | | | supply_ramp |
+| Mismatch, sigma/mean of frequency | at most 0.667 % | 0.525 %, 27 of 30 samples (2) | | | mc |
+| Mismatch, duty cycle of every sample | 47 to 53 % | 49.64 to 50.50 %, 27 of 30 samples (2) | | | mc |
 
 (1) From `signoff sim signoff/wake_osc.toml drift` at that corner on the final commit's
 circuit and fixture, since that sign-off run lost these two corners. The drift row is met at
 every corner, but the design's aim of 3 % is not (design notes, "Drift breakdown").
+
+(2) From the clean-clone CI run of the osc_core commit. Samples 3, 5 and 18 stop with
+"timestep too small" at VDD, so both rows have no value and stand in `signoff/pending`.
 
 The comparator figures are from its schematic on the comparator bench, since the comparator
 sits inside the drawn core. osc_core alone is signed off by `signoff run
@@ -78,8 +83,8 @@ trip point on a slow ramp within 3 mV of VREF on the extracted layout (0.72 to 2
 the three corners). The model, the sequencer's own bench and flow, the jitter estimate,
 two of the four planted faults and the datasheet are not built yet.
 
-CI time on 8 cores is recorded in the closing note of the issue that added this table. A
-`signoff run` of wake_osc took 18.5 minutes with the machine otherwise idle.
+The clean-clone run of `.ci/run` took 19 min 16 s on 8 cores, with two block runs of the
+crossings sharing the machine.
 
 ![osc_core layout](doc/osc_core_layout.png)
 
