@@ -368,7 +368,9 @@ Bond wire inductance and the solver
    resistor across the inductor and 1 pF on the supply pin each cleared one sample but not
    the next. The fixture now keeps the wire's 1 ohm and 1 pF of pad and die capacitance and
    drops the 1 nH, which at about 1 mA/ns of supply current edges moves VDD by about 1 mV.
-   Sample 5 then finishes (scratch run). The extracted core also needs ``cshunt=1e-16``
+   Sample 5 then finished in a scratch run, but in the clean-clone CI run of the final
+   commit samples 3, 5 and 18 still stop with "timestep too small", now at VDD, so the
+   cause is not the inductor. It is open (mismatch rows in signoff/pending). The extracted core also needs ``cshunt=1e-16``
    (0.1 fF on each node) in every run. Without it the ``osc`` bench at tt stopped at 2.3 us.
 
 Operating point at ss_cold

@@ -73,7 +73,7 @@ writes its own table to build/signoff/wake_osc/spec/table.md. Rows that are not 
 circuit and fixture, since that sign-off run lost these two corners. The drift row is met at
 every corner, but the design's aim of 3 % is not (design notes, "Drift breakdown").
 
-(2) From the clean-clone CI run of the osc_core commit. Samples 3, 5 and 18 stop with
+(2) From the clean-clone CI runs of the final commit and the one before it (extracted core). Samples 3, 5 and 18 stop with
 "timestep too small" at VDD, so both rows have no value and stand in `signoff/pending`.
 
 The comparator figures are from its schematic on the comparator bench, since the comparator
@@ -83,8 +83,8 @@ trip point on a slow ramp within 3 mV of VREF on the extracted layout (0.72 to 2
 the three corners). The model, the sequencer's own bench and flow, the jitter estimate,
 two of the four planted faults and the datasheet are not built yet.
 
-The clean-clone run of `.ci/run` took 19 min 16 s on 8 cores, with two block runs of the
-crossings sharing the machine.
+The clean-clone run of `.ci/run` on the final commit took 15 min 19 s on 8 cores and ended
+SIGNOFF PASS for osc_core and SIGNOFF OPEN for wake_osc.
 
 ![osc_core layout](doc/osc_core_layout.png)
 
