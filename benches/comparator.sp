@@ -3,9 +3,7 @@
 
 * supply and bias
 vsup vsup 0 {vdd}
-rsup vsup vdd_r 1
-lsup vdd_r vdd 1n
-rdamp vdd_r vdd 30
+.include supply.sp
 vdrv vdrv 0 {vdd}
 ibias vbp 0 10u
 xbias1 vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1

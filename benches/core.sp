@@ -1,11 +1,9 @@
 * core: comparator pair, timing capacitors, latch and mirror legs, ramp start voltage
 .param t_ready=100n
 
-* supply through the bond wire
+* supply through the bond wire and the pad
 vsup vsup 0 {vdd}
-rsup vsup vdd_r 1
-lsup vdd_r vdd 1n
-rdamp vdd_r vdd 30
+.include supply.sp
 vdrv vdrv 0 {vdd}
 
 * bias lines as bias_start and the loop would set them

@@ -1,10 +1,8 @@
 * core_recover: both capacitors start above VREF with the core running, and it must recover
 
-* supply through the bond wire
+* supply through the bond wire and the pad
 vsup vsup 0 {vdd}
-rsup vsup vdd_r 1
-lsup vdd_r vdd 1n
-rdamp vdd_r vdd 30
+.include supply.sp
 vdrv vdrv 0 {vdd}
 
 * bias lines as bias_start and the loop would set them

@@ -1,10 +1,9 @@
 * core_trip: trip point of each comparator in osc_core on a slow ramp, against VREF
 .param t_release=50n iramp=0.165u
 
-* supply through the bond wire
+* supply through the bond wire and the pad
 vsup vsup 0 {vdd}
-rsup vsup vdd_r 1
-lsup vdd_r vdd 1n
+.include supply.sp
 vdrv vdrv 0 {vdd}
 
 * tail bias as bias_start builds it

@@ -1,11 +1,8 @@
 * Whole-macro fixture: the board around wake_osc
 * Each deck adds its own sources: vsup (supply), vref_src (reference) and pd_n (PD, inverted).
 
-* supply through the bond wire's resistance
-rsup vsup vdd 1
-
-* pad and die capacitance on the supply pin
-cdie vdd 0 1p
+* supply through the bond wire and the pad
+.include supply.sp
 
 * stimulus drivers on their own supply, so that only the macro is measured
 vdrv vdrv 0 {vdd}

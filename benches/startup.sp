@@ -3,10 +3,9 @@
 .param vref_set={vref}
 .param t_release=200n
 
-* supply through the bond wire
+* supply through the bond wire and the pad
 vsup vsup 0 {vdd}
-rsup vsup vdd_r 1
-lsup vdd_r vdd 1n
+.include supply.sp
 
 * stimulus drivers on their own supply
 vdrv vdrv 0 {vdd}

@@ -1,10 +1,9 @@
 * vi_loop: V-to-I loop gain and phase margin at codes 0, 16 and 31
 .param code=16
 
-* supply through the bond wire
+* supply through the bond wire and the pad
 vsup vsup 0 {vdd}
-rsup vsup vdd_r 1
-lsup vdd_r vdd 1n
+.include supply.sp
 
 * stimulus drivers on their own supply
 vdrv vdrv 0 {vdd}

@@ -366,12 +366,31 @@ Bond wire inductance and the solver
    at vdd_r, the node between the bond wire's 1 ohm and 1 nH: mc samples 3, 5 and 24, the
    drift bench at tt and one trim code at ff_hot, in two sign-off runs. A 30 ohm damping
    resistor across the inductor and 1 pF on the supply pin each cleared one sample but not
-   the next. The fixture now keeps the wire's 1 ohm and 1 pF of pad and die capacitance and
-   drops the 1 nH, which at about 1 mA/ns of supply current edges moves VDD by about 1 mV.
-   Sample 5 then finished in a scratch run, but in the clean-clone CI run of the final
-   commit samples 3, 5 and 18 still stop with "timestep too small", now at VDD, so the
-   cause is not the inductor. It is open (mismatch rows in signoff/pending). The extracted core also needs ``cshunt=1e-16``
-   (0.1 fF on each node) in every run. Without it the ``osc`` bench at tt stopped at 2.3 us.
+   the next. The fixture then kept the wire's 1 ohm and 1 pF of pad and die capacitance and
+   dropped the 1 nH, which at about 1 mA/ns of supply current edges moves VDD by about 1 mV.
+   In the clean-clone CI run of the osc_core commit, mc samples 3, 5 and 18 still stopped,
+   now at VDD, so the inductor was not the cause.
+
+   Cause, as far as it was traced: the solver settings, not the circuit. ``cshunt=1e-16``
+   (0.1 fF from every node to ground) had been set for every run because the ``osc`` bench
+   at tt stopped at 2.3 us without it while the 1 nH was still in. Sample 3 was rerun alone
+   with ngspice on its own deck: it stopped at 1.249 us, during comparator 2's decision, with VDD at 1.1998 V and no node outside the rails. Any one
+   change let it finish: no ``cshunt``, ``cshunt=1e-15``, no ``rshunt`` and ``cshunt``,
+   ``reltol=1e-3``, the trapezoidal method, no 1 pF on VDD, or the coupling capacitors under
+   0.01 fF left out of the extraction. Samples 5 and 18 finished with no shunts, with the
+   trapezoidal method and with no 1 pF on VDD (the other changes were not tried on them). A failure that
+   any small change moves is a Newton failure at a regenerating latch, not a circuit fault,
+   so the fix taken is the one that leaves the fewest solver settings. The exact Newton
+   failure inside the device models was not traced.
+
+   Fix: ``cshunt`` is dropped; ``rshunt=1e12`` stays, since without it the startup bench at
+   ss_cold and the trim search at ss_cold (code 16) lose their operating point again. With
+   this, all 30 mc samples at tt finish (``signoff sim signoff/wake_osc.toml mc --corner tt
+   --samples 30``, extracted core): 0.511 % sigma/mean and 49.64 to 50.49 % duty. The osc
+   bench at tt now finishes without ``cshunt`` (10.005 MHz). Every bench includes one supply
+   file, ``benches/supply.sp`` (1 ohm and 1 pF, no 1 nH), so the core, core_recover,
+   comparator, core_trip, startup and vi_loop benches lost their 1 nH as well. The core bench
+   at tt, which had stopped at vdd_r, now gives the ramp start of -1.57 mV.
 
 Operating point at ss_cold
    With R16 moved by 0.8 um of base length, every whole-macro deck at ss_cold lost its
