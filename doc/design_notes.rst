@@ -371,26 +371,56 @@ Bond wire inductance and the solver
    In the clean-clone CI run of the osc_core commit, mc samples 3, 5 and 18 still stopped,
    now at VDD, so the inductor was not the cause.
 
-   Cause, as far as it was traced: the solver settings, not the circuit. ``cshunt=1e-16``
-   (0.1 fF from every node to ground) had been set for every run because the ``osc`` bench
-   at tt stopped at 2.3 us without it while the 1 nH was still in. Sample 3 was rerun alone
-   with ngspice on its own deck: it stopped at 1.249 us, during comparator 2's decision, with VDD at 1.1998 V and no node outside the rails. Any one
-   change let it finish: no ``cshunt``, ``cshunt=1e-15``, no ``rshunt`` and ``cshunt``,
-   ``reltol=1e-3``, the trapezoidal method, no 1 pF on VDD, or the coupling capacitors under
-   0.01 fF left out of the extraction. Samples 5 and 18 finished with no shunts, with the
-   trapezoidal method and with no 1 pF on VDD (the other changes were not tried on them). A failure that
-   any small change moves is a Newton failure at a regenerating latch, not a circuit fault,
-   so the fix taken is the one that leaves the fewest solver settings. The exact Newton
-   failure inside the device models was not traced.
+   What was traced, and what is still open. Sample 3 was rerun alone with ngspice on its own
+   deck: it stopped at 1.249 us, during comparator 2's decision, with VDD at 1.1998 V and no
+   node outside the rails. Any one change let it finish: no ``cshunt``, ``cshunt=1e-15``, no
+   ``rshunt`` and ``cshunt``, ``reltol=1e-3``, the trapezoidal method, no 1 pF on VDD, or the
+   coupling capacitors under 0.01 fF left out. On four decks that stopped with the second
+   setting below, ``itl4=100`` stopped at the same time points, so the Newton iteration does
+   not converge there at any step size, and more iterations do not help. Each setting then
+   moved the failure to other decks, in three whole sign-off runs of the spec rows on the
+   same circuit:
 
-   Fix: ``cshunt`` is dropped; ``rshunt=1e12`` stays, since without it the startup bench at
-   ss_cold and the trim search at ss_cold (code 16) lose their operating point again. With
-   this, all 30 mc samples at tt finish (``signoff sim signoff/wake_osc.toml mc --corner tt
-   --samples 30``, extracted core): 0.511 % sigma/mean and 49.64 to 50.49 % duty. The osc
-   bench at tt now finishes without ``cshunt`` (10.005 MHz). Every bench includes one supply
-   file, ``benches/supply.sp`` (1 ohm and 1 pF, no 1 nH), so the core, core_recover,
-   comparator, core_trip, startup and vi_loop benches lost their 1 nH as well. The core bench
-   at tt, which had stopped at vdd_r, now gives the ramp start of -1.57 mV.
+   =============================================  ==============================================
+   Solver settings (with ``itl1/itl6=1000``,        Runs that stopped with "timestep too small"
+   ``noopiter``, ``reltol=1e-4``)
+   =============================================  ==============================================
+   gear, ``rshunt=1e12``, ``cshunt=1e-16``          mc samples 3, 5 and 18 at tt (CI run of the
+                                                    osc_core commit)
+   gear, ``rshunt=1e12``                            wake at tt and ss_cold, trim code 12 at tt,
+                                                    supply_ramp at ff_hot (clean-clone CI run)
+   trapezoidal, ``rshunt=1e12``                     drift at ss_cold and ff_hot, osc at ff_hot
+                                                    (``signoff run --only spec``)
+   gear without ``rshunt``                          startup and trim lose the operating point at
+                                                    ss_cold (``signoff sim``)
+   =============================================  ==============================================
+
+   Each stop names VDD (or gives no cause, in the wake deck with the Icarus sequencer). The
+   failing decks were rerun with ngspice alone. With the supply pin tied straight to the
+   source (no 1 ohm) all seven finished. With 100 pF in place of 1 pF on the pin, one of
+   seven still stopped. With KLU in place of Sparse 1.3, the drift deck at ff_hot stopped at
+   the same time point and the wake deck at ss_cold lost its operating point. A maximum step
+   of 0.1 ns finished the four decks it was tried on, at twice the run time. The supply pin
+   has to stay behind a real source impedance (specification), and twice the run time does
+   not fit CI's 30 minutes, so neither is taken. Since any small change also lets a single
+   failing deck finish, a few decks that finish prove little; only a whole run with no stop
+   does.
+
+   One suspect, not shown yet: the extracted core has 16 PMOS dummies whose drain, gate and
+   source are all on a comparator's tail node, with their body on VDD, so their Vds is
+   exactly zero in every run. Re-tying their gates and sources to VDD in the extracted
+   netlist let all 30 mc decks of the first setting finish (scratch run, ngspice alone),
+   where 3 had stopped. The layout still ties them as drawn; the next step is to tie those
+   dummies to VDD in layout/osc_core.tcl and run every bench.
+
+   Outcome: the first setting is kept, since only the mc samples stop with it. The mismatch
+   rows stay in signoff/pending. Without ``cshunt`` all 30 mc samples finish (0.511 %
+   sigma/mean, 49.64 to 50.49 % duty, ``signoff sim`` at tt), but other benches stop. Every
+   bench now includes one supply file, ``benches/supply.sp`` (1 ohm and 1 pF, no 1 nH), so
+   the core, core_recover, comparator, core_trip, startup and vi_loop benches lost their
+   1 nH as well. Each of them was run at the three corners with the kept setting
+   (``signoff sim``); the core bench at tt, which had stopped at vdd_r, now gives a ramp
+   start of -1.56 mV.
 
 Operating point at ss_cold
    With R16 moved by 0.8 um of base length, every whole-macro deck at ss_cold lost its

@@ -64,19 +64,21 @@ writes its own table to build/signoff/wake_osc/spec/table.md. Rows that are not 
 | V-to-I phase margin, worst of codes 0, 16, 31 | at least 60 deg | 66.0 deg at worst | | | vi_loop |
 | V-to-I loop gain, worst of codes 0, 16, 31 | at least 50 dB (plan) | | | 48.0 dB (not met) | vi_loop |
 | Comparator offset, sigma, 30 samples | at most 1.2 mV (plan) | 1.32 mV (not met) | | | comparator |
-| Comparator delay on the core's ramp | at most 3 ns (plan) | 3.56 ns (not met) (3) | 3.86 ns (not met) (3) | 3.76 ns (not met) (3) | comparator |
+| Comparator delay on the core's ramp | at most 3 ns (plan) | 3.61 ns (not met) (3) | 3.91 ns (not met) (3) | 3.80 ns (not met) (3) | comparator |
 | Supply ramp from 0 V in 1 us, BIAS_READY rises | exactly once | 1 | | | supply_ramp |
-| Mismatch, sigma/mean of frequency | at most 0.667 % | 0.511 %, 30 samples (2) | | | mc |
-| Mismatch, duty cycle of every sample | 47 to 53 % | 49.64 to 50.49 %, 30 samples (2) | | | mc |
+| Mismatch, sigma/mean of frequency | at most 0.667 % | no value; 0.525 % over 27 of 30 samples (2) | | | mc |
+| Mismatch, duty cycle of every sample | 47 to 53 % | no value; 49.64 to 50.50 % over 27 of 30 samples (2) | | | mc |
 
 (1) From `signoff sim signoff/wake_osc.toml drift` at that corner on the final commit's
 circuit and fixture, since that sign-off run lost these two corners. The drift row is met at
 every corner, but the design's aim of 3 % is not (design notes, "Drift breakdown").
 
-(2) From `signoff sim signoff/wake_osc.toml mc --corner tt --samples 30` on the final
-commit's circuit, fixture and solver settings (extracted core). Earlier, samples 3, 5 and 18
-stopped with "timestep too small"; the design notes ("Bond wire inductance and the solver")
-give the cause as far as it was traced and the fix.
+(2) From the clean-clone CI run of the osc_core commit (extracted core). Samples 3, 5 and 18
+stop with "timestep too small" at VDD, so both rows have no value and stand in
+`signoff/pending`. Without `cshunt` all 30 samples finish (0.511 % and 49.64 to 50.49 %,
+`signoff sim signoff/wake_osc.toml mc --corner tt --samples 30`), but the wake, trim and
+supply_ramp benches then stop at other corners. The design notes ("Bond wire inductance and
+the solver") list what was tried.
 
 (3) From `signoff sim signoff/wake_osc.toml comparator` at that corner on the final commit,
 after the bench's supply lost the bond wire's 1 nH.
