@@ -90,7 +90,7 @@ trip point on a slow ramp within 3 mV of VREF on the extracted layout (0.72 to 2
 the three corners). The model, the sequencer's own bench and flow, the jitter estimate,
 two of the four planted faults and the datasheet are not built yet.
 
-The clean-clone run of `.ci/run` on the final commit took 15 min 19 s on 8 cores and ended
+The clean-clone run of `.ci/run` on commit e0e05c9 (the final circuit and benches; only this line changed after it) took 14 min 7 s on 8 cores and ended
 SIGNOFF PASS for osc_core and SIGNOFF OPEN for wake_osc.
 
 ![osc_core layout](doc/osc_core_layout.png)
