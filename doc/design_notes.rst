@@ -395,14 +395,17 @@ Bond wire inductance and the solver
                                                     ss_cold (``signoff sim``)
    =============================================  ==============================================
 
-   Each stop names VDD (or gives no cause, in the wake deck with the Icarus sequencer). The
+   Each transient stop names VDD (or gives no cause, in the wake deck with the Icarus
+   sequencer). The
    failing decks were rerun with ngspice alone. With the supply pin tied straight to the
    source (no 1 ohm) all seven finished. With 100 pF in place of 1 pF on the pin, one of
-   seven still stopped. With KLU in place of Sparse 1.3, the drift deck at ff_hot stopped at
+   seven still stopped. With KLU in place of Sparse 1.3, the drift deck at ff_hot (trapezoidal
+   method) stopped at
    the same time point and the wake deck at ss_cold lost its operating point. A maximum step
    of 0.1 ns finished the four decks it was tried on, at twice the run time. The supply pin
-   has to stay behind a real source impedance (specification), and twice the run time does
-   not fit CI's 30 minutes, so neither is taken. Since any small change also lets a single
+   has to stay behind a real source impedance (specification), and twice the run time of the
+   whole-macro benches would take CI's 14 minutes to about 26, an estimate that was not run,
+   against its 30-minute limit, so neither is taken. Since any small change also lets a single
    failing deck finish, a few decks that finish prove little; only a whole run with no stop
    does.
 
@@ -415,12 +418,13 @@ Bond wire inductance and the solver
 
    Outcome: the first setting is kept, since only the mc samples stop with it. The mismatch
    rows stay in signoff/pending. Without ``cshunt`` all 30 mc samples finish (0.511 %
-   sigma/mean, 49.64 to 50.49 % duty, ``signoff sim`` at tt), but other benches stop. Every
+   sigma/mean, 49.64 to 50.49 % duty, ``signoff sim`` at tt, extracted core), but other
+   benches stop. Every
    bench now includes one supply file, ``benches/supply.sp`` (1 ohm and 1 pF, no 1 nH), so
    the core, core_recover, comparator, core_trip, startup and vi_loop benches lost their
    1 nH as well. Each of them was run at the three corners with the kept setting
    (``signoff sim``); the core bench at tt, which had stopped at vdd_r, now gives a ramp
-   start of -1.56 mV.
+   start of -1.56 mV on the extracted core.
 
 Operating point at ss_cold
    With R16 moved by 0.8 um of base length, every whole-macro deck at ss_cold lost its
