@@ -305,10 +305,11 @@ decoupling units on each side. The placement, top to bottom in the comparator, i
    * - Group
      - Placement
    * - MT1 to MT7, MTS
-     - tail row with a dummy at each end, MTS on its left; INP comes down the axis
+     - tail row with a dummy at each end (MDT2 on TAILS, MDT1 on TAIL), MTS on its left; INP
+       comes down the axis
    * - input quad
-     - upper row M1A x4 then M2A x4, lower row M2B x4 then M1B x4, dummies at the row ends,
-       INP and INN tracks in the channel between the rows
+     - upper row M1A x4 then M2A x4, lower row M2B x4 then M1B x4, dummies (MDQ) at the row
+       ends, INP and INN tracks in the channel between the rows
    * - quad diagonals
      - INP: M1A upper left with M1B lower right. INN: M2A upper right with M2B lower left
    * - M3, M4
@@ -316,7 +317,7 @@ decoupling units on each side. The placement, top to bottom in the comparator, i
    * - M6A, M5B and M5A, M6B
      - two rows, M6A M6A M5B M5B and M5A M5A M6B M6B (0.7 um fingers), dummies
    * - M7 to M10
-     - one row, M7 M7 M8 M8 M10 M10 M9 M9 (0.5 um fingers), dummies
+     - one row, M7 M7 M8 M8 M10 M10 M9 M9 (0.5 um fingers), dummies (MDL)
    * - regenerative stage
      - M20, the M11 and M12 row, M21 side by side, then M13 M22 M23 M14 in one row
    * - output buffer
@@ -329,8 +330,11 @@ decoupling units on each side. The placement, top to bottom in the comparator, i
    * - RAMP1, RAMP2
      - straight down each comparator's axis from the array, mirror images of each other
 
-Every pair in the comparator is mirrored about its axis with dummies. M3 and M4 take a row of
-their own, because a generator row has one finger width. The ramps' wiring is 30.01 and
+Every pair in the comparator is mirrored about its axis with dummies. The NMOS rows' dummies
+are shorted to VSS, their end net, and LVS drops them. The PMOS rows end on TAIL or TAILS,
+so their dummies have gate and outer stripe on the ring at VDD: each is off, with its drain
+on the end net, and the comparator schematic carries them as MDT1, MDT2, MDQ and MDL. M3 and
+M4 take a row of their own, because a generator row has one finger width. The ramps' wiring is 30.01 and
 30.14 fF, and each couples 5.13 fF to the other (extraction of the drawn core).
 
 Wiring slowed the comparator
@@ -409,22 +413,26 @@ Bond wire inductance and the solver
    failing deck finish, a few decks that finish prove little; only a whole run with no stop
    does.
 
-   One suspect, not shown yet: the extracted core has 16 PMOS dummies whose drain, gate and
-   source are all on a comparator's tail node, with their body on VDD, so their Vds is
-   exactly zero in every run. Re-tying their gates and sources to VDD in the extracted
-   netlist let all 30 mc decks of the first setting finish (scratch run, ngspice alone),
-   where 3 had stopped. The layout still ties them as drawn; the next step is to tie those
-   dummies to VDD in layout/osc_core.tcl and run every bench.
+   The dummies. The extracted core had 16 PMOS dummies whose drain, gate and source were
+   all on a comparator's TAIL or TAILS, with their body on VDD, so their Vds was exactly zero
+   in every run. Re-tying their gates and sources to VDD in the extracted netlist let all 30
+   mc decks of the first setting finish (scratch run, ngspice alone), where 3 had stopped.
+   The layout now draws them that way: each PMOS row's end dummies have gate and outer
+   stripe on the ring at VDD, and the comparator schematic holds them (MDT1, MDT2, MDQ, MDL)
+   for LVS. osc_core then passes DRC and LVS (``signoff run signoff/osc_core.toml --only
+   drawn``), and with the first setting all 30 mc samples finish at tt: 0.510 % sigma/mean
+   and 49.64 to 50.50 % duty (``signoff sim signoff/wake_osc.toml mc --corner tt --samples
+   30``, extracted core). That a zero-bias device is the cause is not shown by this: a change
+   to the netlist can move the failure, as every other change did. Only a whole run with no
+   stop counts, and the clean-clone CI run of the commit that draws the dummies this way is
+   that run.
 
-   Outcome: the first setting is kept, since only the mc samples stop with it. The mismatch
-   rows stay in signoff/pending. Without ``cshunt`` all 30 mc samples finish (0.511 %
-   sigma/mean, 49.64 to 50.49 % duty, ``signoff sim`` at tt, extracted core), but other
-   benches stop. Every
-   bench now includes one supply file, ``benches/supply.sp`` (1 ohm and 1 pF, no 1 nH), so
-   the core, core_recover, comparator, core_trip, startup and vi_loop benches lost their
-   1 nH as well. Each of them was run at the three corners with the kept setting
-   (``signoff sim``); the core bench at tt, which had stopped at vdd_r, now gives a ramp
-   start of -1.56 mV on the extracted core.
+   Outcome: the first setting is kept. Every bench includes one supply file,
+   ``benches/supply.sp`` (1 ohm and 1 pF, no 1 nH), so the core, core_recover, comparator,
+   core_trip, startup and vi_loop benches lost their 1 nH as well. Each of them was run at the
+   three corners with the kept setting (``signoff sim``, on the core before its dummies were
+   re-tied); the core bench at tt, which had stopped at vdd_r, then gave a ramp start of
+   -1.56 mV on the extracted core.
 
 Operating point at ss_cold
    With R16 moved by 0.8 um of base length, every whole-macro deck at ss_cold lost its

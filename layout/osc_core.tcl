@@ -2,23 +2,25 @@
 
 # Comparator sizes. They must agree with xschem/comparator.sch, which the check
 # below reads from its netlist. A row is one generator instance with its
-# fingers listed left to right (w and l per finger). Rows marked 1 get a dummy
-# at each end. "strap" rows join their gate contacts on metal 2; "out" rows
+# fingers listed left to right (w and l per finger). The dummy column names
+# the devices at the left and right end: "-" is a dummy shorted to the row's
+# end net, which LVS drops, and a name is a device of the comparator netlist
+# whose gate and outer stripe go to the ring. "strap" rows join their gate contacts on metal 2; "out" rows
 # are small, and each gate is brought out on its own. A single is a device of
 # its own, with w per finger and ng fingers.
 set rows {
-    tail     pmos 8    1    1 strap {MT1 MT2 MT3 MT4 MT5 MT6 MT7}
-    quad1    pmos 6    0.39 1 strap {M1A M1A M1A M1A M2A M2A M2A M2A}
-    quad2    pmos 6    0.39 1 strap {M2B M2B M2B M2B M1B M1B M1B M1B}
-    ref      nmos 1.25 2.25 1 strap {M3 M3 M4 M4}
-    out_ef   nmos 0.7  2.25 1 strap {M6A M6A M5B M5B}
-    out_ab   nmos 0.7  2.25 1 strap {M5A M5A M6B M6B}
-    load     pmos 0.5  0.75 1 strap {M7 M7 M8 M8 M10 M10 M9 M9}
-    regen_n  nmos 0.3  0.35 0 out   {M11 M12}
-    regen_p  pmos 0.15 0.13 0 out   {M13 M22 M23 M14}
-    buffer_p pmos 0.8  0.13 0 out   {M16 M15}
-    buffer_n nmos 0.3  0.26 0 out   {M17 M18}
-    output_n nmos 0.3  0.13 0 out   {M25 M24}
+    tail     pmos 8    1    {MDT2 MDT1} strap {MT1 MT2 MT3 MT4 MT5 MT6 MT7}
+    quad1    pmos 6    0.39 {MDQ MDQ}   strap {M1A M1A M1A M1A M2A M2A M2A M2A}
+    quad2    pmos 6    0.39 {MDQ MDQ}   strap {M2B M2B M2B M2B M1B M1B M1B M1B}
+    ref      nmos 1.25 2.25 {- -}       strap {M3 M3 M4 M4}
+    out_ef   nmos 0.7  2.25 {- -}       strap {M6A M6A M5B M5B}
+    out_ab   nmos 0.7  2.25 {- -}       strap {M5A M5A M6B M6B}
+    load     pmos 0.5  0.75 {MDL MDL}   strap {M7 M7 M8 M8 M10 M10 M9 M9}
+    regen_n  nmos 0.3  0.35 {}          out   {M11 M12}
+    regen_p  pmos 0.15 0.13 {}          out   {M13 M22 M23 M14}
+    buffer_p pmos 0.8  0.13 {}          out   {M16 M15}
+    buffer_n nmos 0.3  0.26 {}          out   {M17 M18}
+    output_n nmos 0.3  0.13 {}          out   {M25 M24}
 }
 set singles {
     MTS pmos 5   0.13 4
@@ -69,7 +71,7 @@ proc read_netlist {path} {
 proc check_sizes {} {
     global device rows singles
     foreach {row type w l dummies gates fingers} $rows {
-        foreach name $fingers {
+        foreach name [concat $fingers [lsearch -all -inline -not $dummies -]] {
             dict incr count $name
             dict set drawn $name [list $type $w $l]
         }
@@ -245,6 +247,19 @@ proc stripe_nets {name fingers} {
     error "layout: the fingers of row $name share no diffusion"
 }
 
+# Outer stripe net of a row's end dummy. A named dummy must share its drain
+# with the end stripe of the row, and its gate with its source, which the
+# gate contact reaches on metal 2.
+proc dummy_net {row dummy end_net} {
+    global device
+    if {$dummy eq "-"} {return $end_net}
+    lassign $device($dummy) drain gate source
+    if {$drain ne $end_net || $gate ne $source} {
+        error "layout: dummy $dummy of row $row is $drain $gate $source, the row ends on $end_net"
+    }
+    return $source
+}
+
 # Rows: one generator instance with its own guard ring, placed with its top
 # edge at y. Stripe k lies between fingers k-1 and k.
 proc make_row {name x top flip} {
@@ -253,9 +268,10 @@ proc make_row {name x top flip} {
     set nets [stripe_nets $name $fingers]
     set gates {}
     foreach dev $fingers {lappend gates [lindex $device($dev) 1]}
-    if {$dummies} {
-        set fingers [list - {*}$fingers -]
-        set nets [list [lindex $nets 0] {*}$nets [lindex $nets end]]
+    if {$dummies ne ""} {
+        set fingers [list [lindex $dummies 0] {*}$fingers [lindex $dummies 1]]
+        set nets [list [dummy_net $name [lindex $dummies 0] [lindex $nets 0]] {*}$nets \
+            [dummy_net $name [lindex $dummies 1] [lindex $nets end]]]
         set gates [list {} {*}$gates {}]
     }
     set nf [llength $fingers]
@@ -274,7 +290,8 @@ proc make_row {name x top flip} {
     # names for the picture: a run of single devices as first-last, close
     # ones as one label in their order, the others each at its centroid
     set devices [lsort -dictionary -unique [lsearch -all -inline -not $fingers -]]
-    if {[llength $devices] > 4 && [llength $devices] == $nf - 2 * $dummies} {
+    set devices [lsearch -all -inline -not -glob $devices MD*]
+    if {[llength $devices] > 4 && [llength $devices] == $nf - [llength $dummies]} {
         note "[lindex $devices 0]-[lindex $devices end]" $x [centre_y $name]
     } else {
         set placed {}
@@ -293,6 +310,11 @@ proc make_row {name x top flip} {
     }
     set row_nets($name) $nets
     set row_gates($name) $gates
+
+    # outer stripes of named dummies down to the ring
+    foreach k [list 0 [expr {$nf}]] dummy $dummies {
+        if {$dummy ne "" && $dummy ne "-"} {stripe_tie $name $k}
+    }
 
     # Narrow stripes get metal 1 and metal 2 up to the minimum areas, on the
     # side away from the gate contacts

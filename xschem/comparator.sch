@@ -5,6 +5,11 @@ V {}
 S {}
 E {}
 T {Tail: seven units of the VBP diode, about 31 uA at tt. The seventh unit raises gm1 against the mirror offsets. Every PMOS but the output inverter hangs on the PD switch, because long NMOS devices leak at 105 C} -80 -140 0 0 0.25 0.25 {}
+T {Dummies at the ends of the tail, quad and load rows. Gate and outer stripe are tied to VDD, so each is off with its drain on the row's end net and none sits at zero bias on TAIL or TAILS} -80 1420 0 0 0.25 0.25 {}
+T {MDT1: tail row end on TAIL, one tail unit in size} -40 1560 0 0 0.2 0.2 {}
+T {MDT2: tail row end on TAILS, one tail unit in size} 200 1560 0 0 0.2 0.2 {}
+T {MDQ: the four quad row ends, one input finger each} 440 1560 0 0 0.2 0.2 {}
+T {MDL: the two load row ends, one load finger each} 680 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MT1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=TAILS}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=VBP}
@@ -206,3 +211,23 @@ C {ipin.sym} -300 -210 0 0 {name=p4 lab=INN}
 C {ipin.sym} -300 -180 0 0 {name=p5 lab=VBP}
 C {ipin.sym} -300 -150 0 0 {name=p7 lab=PD}
 C {opin.sym} -300 -120 0 0 {name=p6 lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MDT1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l400 lab=VDD}
+C {lab_pin.sym} -20 1500 0 0 {name=l401 lab=VDD}
+C {lab_pin.sym} 20 1530 0 1 {name=l402 lab=TAIL}
+C {lab_pin.sym} 20 1500 0 1 {name=l403 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1500 0 0 {name=MDT2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1470 0 1 {name=l404 lab=VDD}
+C {lab_pin.sym} 220 1500 0 0 {name=l405 lab=VDD}
+C {lab_pin.sym} 260 1530 0 1 {name=l406 lab=TAILS}
+C {lab_pin.sym} 260 1500 0 1 {name=l407 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1500 0 0 {name=MDQ l=0.39u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1470 0 1 {name=l408 lab=VDD}
+C {lab_pin.sym} 460 1500 0 0 {name=l409 lab=VDD}
+C {lab_pin.sym} 500 1530 0 1 {name=l410 lab=TAIL}
+C {lab_pin.sym} 500 1500 0 1 {name=l411 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1500 0 0 {name=MDL l=0.75u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1470 0 1 {name=l412 lab=VDD}
+C {lab_pin.sym} 700 1500 0 0 {name=l413 lab=VDD}
+C {lab_pin.sym} 740 1530 0 1 {name=l414 lab=TAILS}
+C {lab_pin.sym} 740 1500 0 1 {name=l415 lab=VDD}
