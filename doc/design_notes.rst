@@ -424,8 +424,12 @@ Bond wire inductance and the solver
    and 49.64 to 50.50 % duty (``signoff sim signoff/wake_osc.toml mc --corner tt --samples
    30``, extracted core). That a zero-bias device is the cause is not shown by this: a change
    to the netlist can move the failure, as every other change did. Only a whole run with no
-   stop counts, and the clean-clone CI run of the commit that draws the dummies this way is
-   that run.
+   stop counts. The clean-clone CI run of commit 08b3332, which draws the dummies this way,
+   is that run: every bench at every corner finished, with no "timestep too small", and both
+   mismatch rows are met (0.510 % sigma/mean against 0.667 %, 49.64 to 50.50 % duty). The
+   change cost power-down current: 434.4 nA at ff_hot in that run against 391.6 nA in the
+   CI run of e0e05c9, since each dummy is an off PMOS from VDD to TAIL or TAILS beside the
+   PD switch. The limit is 500 nA.
 
    Outcome: the first setting is kept. Every bench includes one supply file,
    ``benches/supply.sp`` (1 ohm and 1 pF, no 1 nH), so the core, core_recover, comparator,

@@ -44,44 +44,36 @@ the preamplifier's gain of about 140 hides.
 
 The comparators, timing capacitors, reset switches and VREF decoupling (osc_core) are drawn
 in Magic, and every whole-circuit figure below runs on that extracted layout (capacitance
-only), with the other cells as schematics. The figures come from `signoff run
-signoff/wake_osc.toml` on the circuit of the final commit, run on the working tree before it
-was committed. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors
-wcs) and ff_hot (ff, 1.32 V, 105 C, bcs). Cells marked "no value" were lost in that run to a
-solver failure, which the fixture and the solver options of the final commit address (design
-notes, "Bond wire inductance and the solver"). The CI run on a clean clone of that commit
-writes its own table to build/signoff/wake_osc/spec/table.md. Rows that are not met stand in
-`signoff/pending`.
+only), with the other cells as schematics. The figures come from the clean-clone CI run of
+commit 08b3332 (`.ci/run`, which runs `signoff run signoff/wake_osc.toml`); its own table is
+build/signoff/wake_osc/spec/table.md. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C,
+resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 105 C, bcs). Rows that are not met
+stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Frequency at code 16, before trim | 9.5 to 10.5 MHz at tt | 9.994 MHz | 8.40 MHz | 11.84 MHz | osc |
-| Drift at code 16 over 1.08 to 1.32 V and -40 to 105 C | at most 4 % | 3.20 % (1) | 3.43 % | 3.05 % (1) | drift |
-| PD release to CLK_VALID | at most 2 us | 1.13 to 1.56 us over the corners | | | wake |
-| First valid period against settled | at most 2 % | at most 0.002 % | | | wake |
+| Frequency at code 16, before trim | 9.5 to 10.5 MHz at tt | 9.995 MHz | 8.43 MHz | 11.89 MHz | osc |
+| Drift at code 16 over 1.08 to 1.32 V and -40 to 105 C | at most 4 % | 3.22 % (2) | 3.43 % (2) | 3.04 % (2) | drift |
+| PD release to CLK_VALID | at most 2 us | 1.31 us | 1.56 us | 1.13 us | wake |
+| First valid period against settled | at most 2 % | 0.005 % | 0.0003 % | 0.002 % | wake |
 | Running supply current | at most 250 uA at tt | 203.0 uA | | | osc |
-| Power-down current | at most 500 nA at ff_hot | | | 391.6 nA | pd |
-| V-to-I phase margin, worst of codes 0, 16, 31 | at least 60 deg | 66.0 deg at worst | | | vi_loop |
-| V-to-I loop gain, worst of codes 0, 16, 31 | at least 50 dB (plan) | | | 48.0 dB (not met) | vi_loop |
+| Power-down current | at most 500 nA at ff_hot | | | 434.4 nA (1) | pd |
+| V-to-I phase margin, worst of codes 0, 16, 31 | at least 60 deg | 67.9 deg | 66.0 deg | 69.4 deg | vi_loop |
+| V-to-I loop gain, worst of codes 0, 16, 31 | at least 50 dB (plan) | 50.6 dB | 51.4 dB | 48.0 dB (not met) | vi_loop |
 | Comparator offset, sigma, 30 samples | at most 1.2 mV (plan) | 1.32 mV (not met) | | | comparator |
-| Comparator delay on the core's ramp | at most 3 ns (plan) | 3.61 ns (not met) (3) | 3.91 ns (not met) (3) | 3.80 ns (not met) (3) | comparator |
+| Comparator delay on the core's ramp | at most 3 ns (plan) | 3.61 ns (not met) | 3.91 ns (not met) | 3.80 ns (not met) | comparator |
+| Ramp start after the reset switch opens | -1 to 1 mV (plan) | -1.57 mV (not met) | -1.25 mV (not met) | -1.94 mV (not met) | core |
 | Supply ramp from 0 V in 1 us, BIAS_READY rises | exactly once | 1 | | | supply_ramp |
-| Mismatch, sigma/mean of frequency | at most 0.667 % | no value; 0.525 % over 27 of 30 samples (2) | | | mc |
-| Mismatch, duty cycle of every sample | 47 to 53 % | no value; 49.64 to 50.50 % over 27 of 30 samples (2) | | | mc |
+| Mismatch, sigma/mean of frequency | at most 0.667 % | 0.510 % | | | mc |
+| Mismatch, duty cycle of every sample | 47 to 53 % | 49.64 to 50.50 % | | | mc |
 
-(1) From `signoff sim signoff/wake_osc.toml drift` at that corner on the final commit's
-circuit and fixture, since that sign-off run lost these two corners. The drift row is met at
-every corner, but the design's aim of 3 % is not (design notes, "Drift breakdown").
+(1) 391.6 nA in the CI run of commit e0e05c9, before the PMOS dummies of the comparator rows
+were tied off to VDD, the only circuit change since. Each of those dummies is an off device
+from VDD to TAIL or TAILS, beside the PD switch (design notes, "Bond wire inductance and the
+solver").
 
-(2) From the clean-clone CI run of the osc_core commit (extracted core). Samples 3, 5 and 18
-stop with "timestep too small" at VDD, so both rows have no value and stand in
-`signoff/pending`. Without `cshunt` all 30 samples finish (0.511 % and 49.64 to 50.49 %,
-`signoff sim signoff/wake_osc.toml mc --corner tt --samples 30`), but the wake, trim and
-supply_ramp benches then stop at other corners. The design notes ("Bond wire inductance and
-the solver") list what was tried.
-
-(3) From `signoff sim signoff/wake_osc.toml comparator` at that corner on the final commit,
-after the bench's supply lost the bond wire's 1 nH.
+(2) The drift row is met at every corner, but the design's aim of 3 % is not (design notes,
+"Drift breakdown").
 
 The comparator figures are from its schematic on the comparator bench, since the comparator
 sits inside the drawn core. osc_core alone is signed off by `signoff run
@@ -90,8 +82,9 @@ trip point on a slow ramp within 3 mV of VREF on the extracted layout (0.72 to 2
 the three corners). The model, the sequencer's own bench and flow, the jitter estimate,
 two of the four planted faults and the datasheet are not built yet.
 
-The clean-clone run of `.ci/run` on commit e0e05c9 (the final circuit and benches; only this line changed after it) took 14 min 7 s on 8 cores and ended
-SIGNOFF PASS for osc_core and SIGNOFF OPEN for wake_osc.
+The clean-clone run of `.ci/run` on commit 08b3332 took 14 min 19 s on 8 cores and ended
+SIGNOFF PASS for osc_core and SIGNOFF OPEN for wake_osc (23 of 33 spec items, every failure
+on the pending list). Only documents changed after it.
 
 ![osc_core layout](doc/osc_core_layout.png)
 
