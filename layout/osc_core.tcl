@@ -5,9 +5,9 @@
 # fingers listed left to right (w and l per finger). The dummy column names
 # the devices at the left and right end: "-" is a dummy shorted to the row's
 # end net, which LVS drops, and a name is a device of the comparator netlist
-# whose gate and outer stripe go to the ring. "strap" rows join their gate contacts on metal 2; "out" rows
-# are small, and each gate is brought out on its own. A single is a device of
-# its own, with w per finger and ng fingers.
+# whose gate and outer stripe go to the ring. "strap" rows join their gate
+# contacts on metal 2; "out" rows are small, and each gate is brought out on
+# its own. A single is a device of its own, with w per finger and ng fingers.
 set rows {
     tail     pmos 8    1    {MDT2 MDT1} strap {MT1 MT2 MT3 MT4 MT5 MT6 MT7}
     quad1    pmos 6    0.39 {MDQ MDQ}   strap {M1A M1A M1A M1A M2A M2A M2A M2A}
@@ -312,8 +312,8 @@ proc make_row {name x top flip} {
     set row_gates($name) $gates
 
     # outer stripes of named dummies down to the ring
-    foreach k [list 0 [expr {$nf}]] dummy $dummies {
-        if {$dummy ne "" && $dummy ne "-"} {stripe_tie $name $k}
+    foreach k [list 0 $nf] dummy $dummies {
+        if {$dummy ni {"" -}} {stripe_tie $name $k}
     }
 
     # Narrow stripes get metal 1 and metal 2 up to the minimum areas, on the
