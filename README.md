@@ -84,7 +84,9 @@ two of the four planted faults and the datasheet are not built yet.
 
 The clean-clone run of `.ci/run` on commit 08b3332 took 14 min 19 s on 8 cores and ended
 SIGNOFF PASS for osc_core and SIGNOFF OPEN for wake_osc (23 of 33 spec items, every failure
-on the pending list). Only documents changed after it.
+on the pending list). After it, only documents changed, with a comment and one loop of the
+layout script rewritten; the extracted osc_core netlist that this script gives is the same
+line for line, and `signoff run signoff/osc_core.toml --only drawn` passes DRC and LVS.
 
 ![osc_core layout](doc/osc_core_layout.png)
 
