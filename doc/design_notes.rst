@@ -334,8 +334,8 @@ Every pair in the comparator is mirrored about its axis with dummies. The NMOS r
 are shorted to VSS, their end net, and LVS drops them. The PMOS rows end on TAIL or TAILS,
 so their dummies have gate and outer stripe on the ring at VDD: each is off, with its drain
 on the end net, and the comparator schematic carries them as MDT1, MDT2, MDQ and MDL. M3 and
-M4 take a row of their own, because a generator row has one finger width. The ramps' wiring is 30.01 and
-30.14 fF, and each couples 5.13 fF to the other (extraction of the drawn core).
+M4 take a row of their own, because a generator row has one finger width. The ramps' wiring
+is 30.01 and 30.14 fF, and each couples 5.13 fF to the other (extraction of the drawn core).
 
 Wiring slowed the comparator
    The first drawing put 50.8 and 41.1 fF of wiring on RAMP1 and RAMP2, 26 fF on D1 and D2
@@ -400,12 +400,11 @@ Bond wire inductance and the solver
    =============================================  ==============================================
 
    Each transient stop names VDD (or gives no cause, in the wake deck with the Icarus
-   sequencer). The
-   failing decks were rerun with ngspice alone. With the supply pin tied straight to the
-   source (no 1 ohm) all seven finished. With 100 pF in place of 1 pF on the pin, one of
-   seven still stopped. With KLU in place of Sparse 1.3, the drift deck at ff_hot (trapezoidal
-   method) stopped at
-   the same time point and the wake deck at ss_cold lost its operating point. A maximum step
+   sequencer). The failing decks were rerun with ngspice alone. With the supply pin tied
+   straight to the source (no 1 ohm) all seven finished. With 100 pF in place of 1 pF on the
+   pin, one of seven still stopped. With KLU in place of Sparse 1.3, the drift deck at ff_hot
+   (trapezoidal method) stopped at the same time point and the wake deck at ss_cold lost its
+   operating point. A maximum step
    of 0.1 ns finished the four decks it was tried on, at twice the run time. The supply pin
    has to stay behind a real source impedance (specification), and twice the run time of the
    whole-macro benches would take CI's 14 minutes to about 26, an estimate that was not run,
@@ -427,9 +426,17 @@ Bond wire inductance and the solver
    stop counts. The clean-clone CI run of commit 08b3332, which draws the dummies this way,
    is that run: every bench at every corner finished, with no "timestep too small", and both
    mismatch rows are met (0.510 % sigma/mean against 0.667 %, 49.64 to 50.50 % duty). The
-   change cost power-down current: 434.4 nA at ff_hot in that run against 391.6 nA in the
-   CI run of e0e05c9, since each dummy is an off PMOS from VDD to TAIL or TAILS beside the
-   PD switch. The limit is 500 nA.
+   change cost power-down current: 434.4 nA at ff_hot in that run, against 391.6 nA from
+   the same pd bench at ff_hot on commit 970251a, before the change (``signoff sim
+   signoff/wake_osc.toml pd --corner ff_hot``, extracted core). Each dummy is an off PMOS
+   from VDD to TAIL or TAILS beside the PD switch. The limit is 500 nA.
+
+Dummy tie loop
+   The loop that ties the named dummies' outer stripes to the ring walks the two row ends
+   together with the row's dummy names. A rewrite that tested only for "-" also tied the
+   ends of rows with no dummies, whose name list is empty, and shorted VDD to VSS, CMP1 and
+   CMP2 (``signoff extract``, before the commit). The test skips empty names again, and the
+   extracted netlist is the same as in the CI run of 08b3332.
 
    Outcome: the first setting is kept. Every bench includes one supply file,
    ``benches/supply.sp`` (1 ohm and 1 pF, no 1 nH), so the core, core_recover, comparator,

@@ -289,8 +289,9 @@ proc make_row {name x top flip} {
 
     # names for the picture: a run of single devices as first-last, close
     # ones as one label in their order, the others each at its centroid
-    set devices [lsort -dictionary -unique [lsearch -all -inline -not $fingers -]]
-    set devices [lsearch -all -inline -not -glob $devices MD*]
+    set devices {}
+    foreach dev $fingers {if {$dev ni $dummies} {lappend devices $dev}}
+    set devices [lsort -dictionary -unique $devices]
     if {[llength $devices] > 4 && [llength $devices] == $nf - [llength $dummies]} {
         note "[lindex $devices 0]-[lindex $devices end]" $x [centre_y $name]
     } else {

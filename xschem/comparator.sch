@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Tail: seven units of the VBP diode, about 31 uA at tt. The seventh unit raises gm1 against the mirror offsets. Every PMOS but the output inverter hangs on the PD switch, because long NMOS devices leak at 105 C} -80 -140 0 0 0.25 0.25 {}
-T {Dummies at the ends of the tail, quad and load rows. Gate and outer stripe are tied to VDD, so each is off with its drain on the row's end net and none sits at zero bias on TAIL or TAILS} -80 1420 0 0 0.25 0.25 {}
+T {Tail: seven units of the VBP diode, about 31 uA at tt. The seventh unit raises gm1 against the mirror offsets. Every PMOS but the output inverter and the row dummies hangs on the PD switch, because long NMOS devices leak at 105 C} -80 -140 0 0 0.25 0.25 {}
+T {Dummies at the ends of the tail, quad and load rows. Gate and outer stripe are tied to VDD, so each is off with its drain on the row's end net and none sits at zero bias on TAIL or TAILS. Being beside the PD switch, they raise the power-down current at ff_hot from 391.6 to 434.4 nA (design notes)} -80 1420 0 0 0.25 0.25 {}
 T {MDT1: tail row end on TAIL, one tail unit in size} -40 1560 0 0 0.2 0.2 {}
 T {MDT2: tail row end on TAILS, one tail unit in size} 200 1560 0 0 0.2 0.2 {}
 T {MDQ: the four quad row ends, one input finger each} 440 1560 0 0 0.2 0.2 {}

@@ -67,25 +67,26 @@ stand in `signoff/pending`.
 | Mismatch, sigma/mean of frequency | at most 0.667 % | 0.510 % | | | mc |
 | Mismatch, duty cycle of every sample | 47 to 53 % | 49.64 to 50.50 % | | | mc |
 
-(1) 391.6 nA in the CI run of commit e0e05c9, before the PMOS dummies of the comparator rows
-were tied off to VDD, the only circuit change since. Each of those dummies is an off device
-from VDD to TAIL or TAILS, beside the PD switch (design notes, "Bond wire inductance and the
-solver").
+(1) 391.6 nA from the same bench on commit 970251a, before the PMOS dummies of the
+comparator rows were tied off to VDD (`signoff sim signoff/wake_osc.toml pd --corner
+ff_hot`, extracted core). Each of those dummies is an off device from VDD to TAIL or TAILS,
+beside the PD switch (design notes, "Bond wire inductance and the solver").
 
 (2) The drift row is met at every corner, but the design's aim of 3 % is not (design notes,
 "Drift breakdown").
 
 The comparator figures are from its schematic on the comparator bench, since the comparator
-sits inside the drawn core. osc_core alone is signed off by `signoff run
+sits inside the drawn core. The ramp start comes from the core bench on the extracted core. osc_core alone is signed off by `signoff run
 signoff/osc_core.toml` (kind analog): zero DRC errors, an LVS match, and each comparator's
 trip point on a slow ramp within 3 mV of VREF on the extracted layout (0.72 to 2.11 mV over
-the three corners). The model, the sequencer's own bench and flow, the jitter estimate,
+the three corners, in the same CI run). The model, the sequencer's own bench and flow, the jitter estimate,
 two of the four planted faults and the datasheet are not built yet.
 
 The clean-clone run of `.ci/run` on commit 08b3332 took 14 min 19 s on 8 cores and ended
 SIGNOFF PASS for osc_core and SIGNOFF OPEN for wake_osc (23 of 33 spec items, every failure
-on the pending list). After it, only documents changed, with a comment and one loop of the
-layout script rewritten; the extracted osc_core netlist that this script gives is the same
+on the pending list). After it, only documents and comments changed, with one loop of the
+layout script rewritten and the layout picture's device names picked without a name
+pattern; the extracted osc_core netlist that this script gives is the same
 line for line, and `signoff run signoff/osc_core.toml --only drawn` passes DRC and LVS.
 
 ![osc_core layout](doc/osc_core_layout.png)
