@@ -20,11 +20,16 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(notdir $@) $(notdir $<)
 	@test -s $@
 
-rtl: build/rtl/wake_sequencer.vvp
+rtl: build/rtl/wake_sequencer.vvp build/rtl/wake_run_bench.vvp build/rtl/wake_mid_bench.vvp
 
 build/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# sequencer and bench-side stimulus of the wake benches, one top module each
+build/rtl/%_bench.vvp: rtl/wake_sequencer.sv benches/wake_stimulus.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s $*_bench -o $@ $^
 
 test:
 	tclsh tests/run.tcl

@@ -448,3 +448,15 @@ C {lab_pin.sym} 2200 1820 0 0 {name=l906 lab=release_det}
 C {lab_pin.sym} 2240 1850 0 1 {name=l907 lab=VDD}
 C {lab_pin.sym} 2240 1820 0 1 {name=l908 lab=VDD}
 T {as MCRD: release_det starts high, so the kick is armed at power-up} 2160 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 1820 0 0 {name=MRR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2560 1790 0 1 {name=l909 lab=VDD}
+C {lab_pin.sym} 2520 1820 0 0 {name=l910 lab=pd_b}
+C {lab_pin.sym} 2560 1850 0 1 {name=l911 lab=release_det}
+C {lab_pin.sym} 2560 1820 0 1 {name=l912 lab=VDD}
+T {re-arms the kick within a 20 ns PD pulse; the weak references alone take several hundred ns} 2480 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2340 0 0 {name=MRDR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 2310 0 1 {name=l913 lab=VDD}
+C {lab_pin.sym} 1900 2340 0 0 {name=l914 lab=pd_b}
+C {lab_pin.sym} 1940 2370 0 1 {name=l915 lab=ready_det}
+C {lab_pin.sym} 1940 2340 0 1 {name=l916 lab=VDD}
+T {clears ready_det within a 20 ns PD pulse, so BIAS_READY cannot rise again before the bias exists} 1860 2390 0 0 0.15 0.15 {}
