@@ -32,10 +32,10 @@ vref vref_src 0 {vref}
 save v(pd) v(bias_ready) v(clk_valid) v(xdut.xvi.src)
 
 * trtol as in the wake bench
-* The stop time covers ss, 1.08 V, 105 C, where CLK_VALID comes near 3.2 us.
+* The stop time covers ss, 1.08 V, 105 C, where CLK_VALID comes near 2.8 us.
 set xtrtol=7
-let t_stop = 3.6e-6
-tran 0.1n 3.6u 0 0.25n
+let t_stop = 3.3e-6
+tran 0.1n 3.3u 0 0.25n
 
 let half = vdd_level / 2
 
