@@ -14,39 +14,47 @@ vpd pd_n 0 pwl(0 0 {t_release} 0 {t_release + 200p} {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk_out)
+save v(clk_out) v(bias_ready)
 
 * reference point, then the corners of the box
-* The temperature is set after reset, which would restore the deck's own
-alterparam vdd=1.2
-reset
-option temp=27
-tran 0.2n 3u
-wrdata clk_ref.txt v(clk_out)
+set supplies = ( 1.2 1.08 1.32 1.08 1.32 )
+set temperatures = ( 27 -40 -40 105 105 )
+set index = 1
+foreach name ref cold_low cold_high hot_low hot_high
+  alterparam vdd = $supplies[$index]
+  reset
 
-alterparam vdd=1.08
-reset
-option temp=-40
-tran 0.2n 3u
-wrdata clk_cold_low.txt v(clk_out)
+  * The temperature is set after reset, which would restore the deck's own
+  option temp = $temperatures[$index]
 
-alterparam vdd=1.32
-reset
-option temp=-40
-tran 0.2n 3u
-wrdata clk_cold_high.txt v(clk_out)
+  * Stops at BIAS_READY, at the window 0.6 us later and about ten periods on,
+  * as in the osc bench
+  let half = $supplies[$index] / 2
+  delete all
+  stop when v(bias_ready) > $&half
+  tran 0.2n 4u 0 0.2n
+  let half = $supplies[$index] / 2
+  let t_ready = time[length(time) - 1]
+  if t_ready < 3.9u
+    let t_window = t_ready + 0.6u
+    delete all
+    stop when time > $&t_window
+    resume
 
-alterparam vdd=1.08
-reset
-option temp=105
-tran 0.2n 3u
-wrdata clk_hot_low.txt v(clk_out)
+    let t_estimate = t_window - 0.4u
+    let two_periods = 250n
+    meas tran two_periods trig v(clk_out) val=$&half td=$&t_estimate rise=1 targ v(clk_out) val=$&half td=$&t_estimate rise=3
+    let t_end = t_window + 5.25 * two_periods
+    delete all
+    stop when time > $&t_end
+    resume
+  end
+  wrdata clk_$name.txt v(clk_out) v(bias_ready)
 
-alterparam vdd=1.32
-reset
-option temp=105
-tran 0.2n 3u
-wrdata clk_hot_high.txt v(clk_out)
+  let index_next = $index + 1
+  set index = "$&index_next"
+end
+delete all
 rusage time
 .endc
 .end

@@ -1,9 +1,15 @@
 # Clock measurements on ngspice wrdata output (wr_singlescale, wr_vecnames)
 
 namespace eval clock_measure {
-    namespace export load measure measure_file check_operating_point
+    namespace export load load_columns measure measure_file ready_time measure_settled \
+        check_operating_point
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # The V-to-I loop settles with a time constant of about 110 ns, and at
+    # ss, 1.08 V, 105 C the resistor top is still 4.8 % low 235 ns after
+    # BIAS_READY. No window may open sooner than this after BIAS_READY.
+    variable settle_floor 0.6e-6
 }
 
 proc clock_measure::read_file {path kind} {
@@ -18,9 +24,16 @@ proc clock_measure::read_file {path kind} {
     }
 }
 
-# Read one column of a wrdata file as {times values}. Leading lines that
-# start with # are skipped, so a test case can say where it came from.
+# Read one column of a wrdata file as {times values}
 proc clock_measure::load {path column} {
+    lassign [load_columns $path [list $column]] times columns
+    return [list $times [lindex $columns 0]]
+}
+
+# Read columns of a wrdata file as {times {values ...}}, one value list for
+# each column asked for. Leading lines that start with # are skipped, so a
+# test case can say where it came from.
+proc clock_measure::load_columns {path wanted} {
     variable number
 
     set text [read_file $path file]
@@ -48,14 +61,18 @@ proc clock_measure::load {path column} {
     if {[lindex $names 0] ne "time"} {
         error "$path: the first column is '[lindex $names 0]', not time (wr_singlescale and wr_vecnames must be set)"
     }
-    set found [lsearch -exact -nocase $names $column]
-    if {$found < 0} {
-        error "$path: no column '$column' in the header ([join $names {, }])"
+    set found {}
+    foreach column $wanted {
+        set position [lsearch -exact -nocase $names $column]
+        if {$position < 0} {
+            error "$path: no column '$column' in the header ([join $names {, }])"
+        }
+        lappend found $position
     }
 
     # Rows
     set times {}
-    set values {}
+    set columns [lrepeat [llength $found] {}]
     set previous {}
     foreach line [lrange $lines [expr {$index + 1}] end] {
         incr index
@@ -77,12 +94,16 @@ proc clock_measure::load {path column} {
         }
         set previous $time
         lappend times $time
-        lappend values [expr {double([lindex $fields $found])}]
+        set column 0
+        foreach position $found {
+            lset columns $column end+1 [expr {double([lindex $fields $position])}]
+            incr column
+        }
     }
     if {[llength $times] < 2} {
         error "$path: fewer than two rows of data"
     }
-    return [list $times $values]
+    return [list $times $columns]
 }
 
 # Crossings at vdd/2, full-swing periods between rising edges, and their
@@ -194,9 +215,74 @@ proc clock_measure::measure_file {path column vdd from to} {
     return [measure $times $values $vdd $from $to]
 }
 
+# Time of BIAS_READY's last rise through vdd/2. It must stay high from there
+# to the end of the data, so a glitch after the release is not taken for it.
+proc clock_measure::ready_time {times values vdd} {
+    set middle [expr {0.5 * $vdd}]
+    set ready {}
+    set time0 [lindex $times 0]
+    set value0 [lindex $values 0]
+    foreach time1 [lrange $times 1 end] value1 [lrange $values 1 end] {
+        if {$value0 < $middle && $value1 >= $middle} {
+            set ready [expr {$time0 + ($middle - $value0) * ($time1 - $time0) / ($value1 - $value0)}]
+        } elseif {$value0 >= $middle && $value1 < $middle} {
+            set ready {}
+        }
+        set time0 $time1
+        set value0 $value1
+    }
+    if {$ready eq ""} {
+        if {[lindex $values end] >= $middle} {
+            error "BIAS_READY is high from the first time point, so it has no rise"
+        }
+        error "BIAS_READY does not rise through [format %.4g $middle] V and stay high"
+    }
+    return $ready
+}
+
+# Figures of a window that opens settle seconds after BIAS_READY and ends at
+# the last time point, or at from and to when given. The result is that of
+# measure, with ready and from (s) added.
+proc clock_measure::measure_settled {path column ready_column vdd settle minimum_periods {from ""} {to ""}} {
+    variable settle_floor
+
+    if {![string is double -strict $settle] || $settle < $settle_floor} {
+        error "settling time '$settle' after BIAS_READY is shorter than $settle_floor s"
+    }
+    if {![string is integer -strict $minimum_periods] || $minimum_periods < 2} {
+        error "minimum period count '$minimum_periods' is not an integer of 2 or more"
+    }
+    lassign [load_columns $path [list $column $ready_column]] times columns
+    lassign $columns values readys
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "vdd '$vdd' is not a positive number"
+    }
+    set ready [ready_time $times $readys $vdd]
+
+    set earliest [expr {$ready + $settle}]
+    if {$from eq ""} {
+        set from $earliest
+    } elseif {![string is double -strict $from] || $from < $earliest} {
+        error [format "window would start at %s, before BIAS_READY (%.4g s) + %.4g s" $from $ready $settle]
+    }
+    if {$to eq ""} {
+        set to [lindex $times end]
+    }
+    set result [measure $times $values $vdd $from $to]
+    if {[dict get $result periods] < $minimum_periods} {
+        error [format "%d full-swing periods in \[%.4g, %.4g\], at least %d needed" \
+            [dict get $result periods] $from $to $minimum_periods]
+    }
+    dict set result ready $ready
+    dict set result from $from
+    dict set result to $to
+    return $result
+}
+
 # ngspice falls back to a transient operating point when the DC one fails,
 # and says so as "Transient op started". A whole-macro run that began that
-# way may start from a metastable latch, so the log fails it.
+# way may start from a metastable latch, so the log fails it. A run that
+# stopped early fails too, because its data ends wherever it stopped.
 proc clock_measure::check_operating_point {path} {
     set text [read_file $path log]
     set number 0
@@ -204,6 +290,9 @@ proc clock_measure::check_operating_point {path} {
         incr number
         if {[regexp -nocase {\mtransient\s+op(\M|erati(on|ng)\s+point)} $line]} {
             error "$path:$number: the operating point came from ngspice's transient fallback ([string trim $line])"
+        }
+        if {[regexp -nocase {timestep too small|simulation\(s\) aborted} $line]} {
+            error "$path:$number: the transient stopped early ([string trim $line])"
         }
     }
 }

@@ -29,12 +29,12 @@ proc drift_post::main {arguments} {
     set window {}
     foreach {key value} $arguments {
         switch -- $key {
-            -from - -to - -signal {dict set window $key $value}
+            -signal - -ready - -settle - -periods {dict set window $key $value}
             -point {lappend points $value}
             default {fail "unknown argument $key"}
         }
     }
-    foreach key {-from -to -signal} {
+    foreach key {-signal -ready -settle -periods} {
         if {![dict exists $window $key]} {
             fail "missing $key"
         }
@@ -50,9 +50,18 @@ proc drift_post::main {arguments} {
 
     set frequencies {}
     foreach point $points {
+        if {[llength [split $point :]] != 3} {
+            fail "point '$point' is not NAME:FILE:VDD"
+        }
         lassign [split $point :] name path vdd
-        set result [clock_measure::measure_file [file join $folder $path] [dict get $window -signal] \
-            $vdd [dict get $window -from] [dict get $window -to]]
+        if {[catch {
+            dict with window {
+                clock_measure::measure_settled [file join $folder $path] ${-signal} ${-ready} \
+                    $vdd ${-settle} ${-periods}
+            }
+        } result]} {
+            error "point $name: $result"
+        }
         set frequency [dict get $result freq_mhz]
         puts [format "freq_%s_mhz = %.6g" $name $frequency]
         lappend frequencies $frequency

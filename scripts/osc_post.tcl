@@ -8,17 +8,19 @@ proc fail {message} {
 }
 
 proc main {arguments} {
-    set options [dict create]
+    set required {-file -signal -ready -settle -periods}
+    set optional {-from -to}
+    set options [dict create -from "" -to ""]
     if {[llength $arguments] % 2} {
-        fail "arguments come in pairs: -file F -signal S -from T -to T"
+        fail "arguments come in pairs: -file F -signal S -ready S -settle T -periods N \[-from T\] \[-to T\]"
     }
     foreach {key value} $arguments {
-        if {$key ni {-file -signal -from -to}} {
+        if {$key ni [concat $required $optional]} {
             fail "unknown argument $key"
         }
         dict set options $key $value
     }
-    foreach key {-file -signal -from -to} {
+    foreach key $required {
         if {![dict exists $options $key]} {
             fail "missing $key"
         }
@@ -31,13 +33,17 @@ proc main {arguments} {
     set folder $::env(SIGNOFF_DIR)
 
     clock_measure::check_operating_point [file join $folder run.log]
-    set result [clock_measure::measure_file [file join $folder [dict get $options -file]] \
-        [dict get $options -signal] $::env(SIGNOFF_VDD) [dict get $options -from] [dict get $options -to]]
+    dict with options {
+        set result [clock_measure::measure_settled [file join $folder ${-file}] ${-signal} ${-ready} \
+            $::env(SIGNOFF_VDD) ${-settle} ${-periods} ${-from} ${-to}]
+    }
 
     puts "periods = [dict get $result periods]"
     foreach name {freq_mhz duty_pct period_min_ns period_max_ns} {
         puts [format "%s = %.6g" $name [dict get $result $name]]
     }
+    puts [format "window_from_us = %.6g" [expr {1e6 * [dict get $result from]}]]
+    puts [format "window_to_us = %.6g" [expr {1e6 * [dict get $result to]}]]
 }
 
 if {[catch {main $argv} message]} {

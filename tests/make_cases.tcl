@@ -123,6 +123,76 @@ write_case no_column.txt [header_text {time v(clk)}][rows_text $reference]
 write_case header_only.txt $column
 write_case empty.txt ""
 
+# Settled clocks with BIAS_READY beside CLK_OUT. BIAS_READY rises for
+# 100 ns after the release, falls, and rises for good at 440 ns, so its
+# mid-supply crossing is at 441 ns and the window opens at 1041 ns. The
+# clock runs at 110 ns and 50 % until its rise at 1137 ns, then at 100 ns
+# and 40 %, so a window from the glitch, from the falling edge or from
+# twice the settling time gives other figures.
+
+# Value at time of a waveform given as rows {time value}, linear between
+proc value_at {rows time} {
+    set previous [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {$time <= [lindex $row 0]} {
+            lassign $previous time0 value0
+            lassign $row time1 value1
+            if {$time1 == $time0} {
+                return $value1
+            }
+            return [expr {$value0 + ($value1 - $value0) * ($time - $time0) / ($time1 - $time0)}]
+        }
+        set previous $row
+    }
+    return [lindex $previous 1]
+}
+
+# Rows {time clock ready} on the union of both waveforms' time points
+proc joined_rows {clock ready} {
+    set times [lsort -real -unique [concat [lmap row $clock {lindex $row 0}] [lmap row $ready {lindex $row 0}]]]
+    return [lmap time $times {list $time [value_at $clock $time] [value_at $ready $time]}]
+}
+
+proc ready_rows {edges stop} {
+    global edge vdd
+    set rows [list [list 0.0 0.0]]
+    set level 0.0
+    foreach start $edges {
+        set next [expr {$vdd - $level}]
+        lappend rows [list $start $level] [list [expr {$start + $edge}] $next]
+        set level $next
+    }
+    lappend rows [list $stop $level]
+    return $rows
+}
+
+set settled_stop 2.2e-6
+set settled_clock [clock_rows $first [concat [lrepeat 10 [list 110e-9 0.5 $vdd 0.0]] [even 11 100e-9 0.4]] \
+    $settled_stop]
+set ready_column [header_text {time v(clk_out) v(bias_ready)}]
+set settled [joined_rows $settled_clock [ready_rows {120e-9 220e-9 440e-9} $settled_stop]]
+write_case settled.txt $ready_column[rows_text $settled]
+
+# BIAS_READY never rises, is high from the start, or falls again at the end
+write_case ready_never.txt $ready_column[rows_text [joined_rows $settled_clock [ready_rows {} $settled_stop]]]
+set rows [lmap row $settled {lset row 2 $vdd}]
+write_case ready_always.txt $ready_column[rows_text $rows]
+write_case ready_falls.txt $ready_column[rows_text [joined_rows $settled_clock \
+    [ready_rows {120e-9 220e-9 440e-9 2.0e-6} $settled_stop]]]
+
+# A garbled BIAS_READY value, and a file cut in the middle of a row
+set rows $settled
+set index [expr {[llength $rows] / 2}]
+set garbled [string map {e+00 e+0O e-01 e-0l} [rows_text [list [lindex $rows $index]]]]
+write_case ready_garbled.txt $ready_column[rows_text [lrange $rows 0 [expr {$index - 1}]]]$garbled[rows_text \
+    [lrange $rows [expr {$index + 1}] end]]
+set text [rows_text [lrange $rows 0 $index]]
+write_case settled_truncated.txt $ready_column[string range $text 0 end-20]
+
+# The same clock cut at 1.8 us: six periods in the window
+set rows [lmap row $settled {expr {[lindex $row 0] <= 1.8e-6 ? $row : [continue]}}]
+write_case settled_short.txt $ready_column[rows_text $rows]
+
 # Run logs. The lines are ngspice-45's own wording.
 set log {
 Note: No compatibility mode selected!
@@ -148,4 +218,8 @@ write_case run.log [string trimleft $log]
 
 set fallback "Note: Transient op started\nNote: Transient op finished successfully\n"
 write_case transient_op/run.log $fallback[string trimleft $log]
-write_case transient_op/clk.txt $column[rows_text $reference]
+write_case transient_op/clk.txt $ready_column[rows_text $settled]
+
+set aborted "doAnalyses: TRAN:  Timestep too small; time = 1.24912e-06, timestep = 1.25e-22: trouble with node \"vdd\"\n"
+write_case aborted/run.log [string trimleft $log]$aborted
+write_case aborted/clk.txt $ready_column[rows_text $settled]

@@ -104,6 +104,30 @@ expect_error flat_column {full-swing} {measure two_columns.txt 0.2e-6 0.8e-6 v(b
 expect_error bad_window {not an interval} {measure clock_100ns.txt 1.2e-6 0.2e-6}
 expect_error bad_vdd {not a positive number} {clock_measure::measure_file $cases/clock_100ns.txt v(clk_out) -1.2 0.2e-6 1.2e-6}
 
+# Window from BIAS_READY: its last rise is at 441 ns, so the window opens at
+# 1041 ns and holds ten 100 ns periods at 40 %. The 110 ns periods before it,
+# the glitch at 121 ns and the fall at 221 ns must all stay out.
+proc settled {file {settle 0.6e-6} {periods 8} {from ""} {to ""}} {
+    global cases vdd
+    return [clock_measure::measure_settled [file join $cases $file] v(clk_out) v(bias_ready) $vdd \
+        $settle $periods $from $to]
+}
+expect_figures settled [settled settled.txt] \
+    {periods 10 freq_mhz 10.0 duty_pct 40.0 period_min_ns 100.0 period_max_ns 100.0 ready 441e-9 from 1041e-9}
+expect_figures settled_later_from [settled settled.txt 0.6e-6 8 1.2e-6] \
+    {periods 9 freq_mhz 10.0 duty_pct 40.0 from 1.2e-6}
+expect_figures settled_longer [settled settled.txt 0.7e-6] {periods 9 freq_mhz 10.0 from 1141e-9}
+expect_error settled_short_settle {shorter than} {settled settled.txt 0.3e-6}
+expect_error settled_early_from {would start} {settled settled.txt 0.6e-6 8 1.0e-6}
+expect_error settled_few_periods {6 full-swing periods.*at least 8} {settled settled_short.txt}
+expect_error settled_to {4 full-swing periods.*at least 8} {settled settled.txt 0.6e-6 8 "" 1.6e-6}
+expect_error ready_never {does not rise} {settled ready_never.txt}
+expect_error ready_always {high from the first} {settled ready_always.txt}
+expect_error ready_falls {does not rise.*stay high} {settled ready_falls.txt}
+expect_error ready_garbled {not a number} {settled ready_garbled.txt}
+expect_error ready_truncated {truncated} {settled settled_truncated.txt}
+expect_error ready_no_column {no column 'v\(bias_ready\)'} {settled clock_100ns.txt}
+
 # osc_post as signoff runs it. Returns {exit_code stdout stderr}.
 proc post {folder arguments {environment {}}} {
     global vdd
@@ -175,32 +199,37 @@ proc expect_post_failure {name pattern folder arguments {environment {}}} {
         "exit code $code, output '[string trim $output]', message '[string trim $message]'"
 }
 
-set window {-from 0.2e-6 -to 1.2e-6}
-expect_post post_clock_100ns $cases [list -file clock_100ns.txt -signal v(clk_out) {*}$window] \
-    {periods 9 freq_mhz 10.0 duty_pct 40.0 period_min_ns 100.0 period_max_ns 100.0}
-expect_post post_periods_long_first $cases [list -file periods_long_first.txt -signal v(clk_out) {*}$window] \
-    {periods 9 freq_mhz 10.0 duty_pct 40.0 period_min_ns 90.0 period_max_ns 110.0}
-expect_post post_two_columns $cases {-file two_columns.txt -signal v(clk_out) -from 0.2e-6 -to 0.8e-6} \
-    {periods 5 freq_mhz 10.0 duty_pct 40.0 period_min_ns 100.0 period_max_ns 100.0}
+set settle {-ready v(bias_ready) -settle 0.6e-6 -periods 8}
+expect_post post_settled $cases [list -file settled.txt -signal v(clk_out) {*}$settle] \
+    {periods 10 freq_mhz 10.0 duty_pct 40.0 period_min_ns 100.0 period_max_ns 100.0 \
+     window_from_us 1.041 window_to_us 2.2}
 
 foreach {file pattern} {
-    truncated.txt truncated garbled.txt {not a number} short_row.txt fields non_increasing.txt {does not increase}
-    ends_early.txt {after the last} no_column.txt {no column} half_swing.txt full-swing empty.txt {no header}
-    missing.txt {no such file}
+    settled_truncated.txt truncated ready_garbled.txt {not a number} ready_never.txt {does not rise}
+    ready_always.txt {no rise} settled_short.txt {at least 8} clock_100ns.txt {no column}
+    empty.txt {no header} missing.txt {no such file}
 } {
-    expect_post_failure post_[file rootname $file] $pattern $cases [list -file $file -signal v(clk_out) {*}$window]
+    expect_post_failure post_[file rootname $file] $pattern $cases [list -file $file -signal v(clk_out) {*}$settle]
 }
+expect_post_failure post_early_from {would start} $cases [list -file settled.txt -signal v(clk_out) {*}$settle -from 0.9e-6]
+expect_post_failure post_short_settle {shorter than} $cases \
+    {-file settled.txt -signal v(clk_out) -ready v(bias_ready) -settle 0.5e-6 -periods 8}
+expect_post_failure post_few_periods {at least 11} $cases \
+    {-file settled.txt -signal v(clk_out) -ready v(bias_ready) -settle 0.6e-6 -periods 11}
 expect_post_failure post_transient_op {transient fallback} $cases/transient_op \
-    [list -file clk.txt -signal v(clk_out) {*}$window]
+    [list -file clk.txt -signal v(clk_out) {*}$settle]
+expect_post_failure post_aborted {stopped early} $cases/aborted [list -file clk.txt -signal v(clk_out) {*}$settle]
 set empty_folder [file join $cases transient_op missing]
-expect_post_failure post_no_run_log {no such log} $empty_folder [list -file ../clk.txt -signal v(clk_out) {*}$window]
-expect_post_failure post_no_vdd {SIGNOFF_VDD} $cases [list -file clock_100ns.txt -signal v(clk_out) {*}$window] \
+expect_post_failure post_no_run_log {no such log} $empty_folder [list -file ../clk.txt -signal v(clk_out) {*}$settle]
+expect_post_failure post_no_vdd {SIGNOFF_VDD} $cases [list -file settled.txt -signal v(clk_out) {*}$settle] \
     {SIGNOFF_VDD ""}
-expect_post_failure post_no_window {missing -to} $cases {-file clock_100ns.txt -signal v(clk_out) -from 0.2e-6}
-expect_post_failure post_bad_argument {unknown argument} $cases [list -file clock_100ns.txt -signal v(clk_out) -window 1 {*}$window]
+expect_post_failure post_no_ready {missing -ready} $cases {-file settled.txt -signal v(clk_out) -settle 0.6e-6 -periods 8}
+expect_post_failure post_old_window {unknown argument -from|missing} $cases \
+    {-file settled.txt -signal v(clk_out) -from 1.8e-6 -to 3.0e-6}
+expect_post_failure post_bad_argument {unknown argument} $cases [list -file settled.txt -signal v(clk_out) -window 1 {*}$settle]
 
 # Trim search on tables of frequency against code. Each run counts the
-# codes it simulates, and a code must never be simulated twice.
+# codes it simulates: at most three, and none twice.
 proc table_frequency {table code} {
     global simulated
     lappend simulated $code
@@ -226,7 +255,7 @@ proc expect_search {name table expected_code expected_neighbour} {
     set step [expr {100.0 * abs([dict get $table $neighbour] - $picked) / $picked}]
     set ok [expr {$code == $expected_code && $neighbour == $expected_neighbour \
         && [near [dict get $result freq_mhz] $picked 1e-9] && [near [dict get $result step_pct] $step 1e-9] \
-        && [llength [lsort -unique $simulated]] == [llength $simulated] && [llength $simulated] <= 7}]
+        && [llength [lsort -unique $simulated]] == [llength $simulated] && [llength $simulated] <= 3}]
     report $name $ok "code $code, neighbour $neighbour, step [dict get $result step_pct], simulated $simulated"
 }
 
@@ -240,6 +269,97 @@ expect_search search_bottom_end [trim_table 14.0] 0 1
 
 # Exactly on the target at code 16
 expect_search search_exact [trim_table 10.0] 16 15
+
+# Code nearest the target by looking at every code, and the code next to
+# it towards the target
+proc nearest {table target} {
+    set best 0
+    dict for {code frequency} $table {
+        if {abs($frequency - $target) < abs([dict get $table $best] - $target)} {
+            set best $code
+        }
+    }
+    set neighbour [expr {[dict get $table $best] < $target ? $best + 1 : $best - 1}]
+    if {$neighbour < 0 || $neighbour > 31} {
+        set neighbour [expr {2 * $best - $neighbour}]
+    }
+    return [list $best $neighbour]
+}
+
+# Period against code with the ramp share of the nominal run, a bend and a
+# slope off the first guess by 5 %: f16 from 8.0 to 12.4 MHz
+proc bent_table {f16 slope bend} {
+    set table [dict create]
+    for {set code 0} {$code <= 31} {incr code} {
+        set offset [expr {16 - $code}]
+        dict set table $code [expr {$f16 / (1.0 + $slope * $offset + $bend * $offset * $offset)}]
+    }
+    return $table
+}
+
+proc shared_frequency {table share code} {
+    global simulated
+    lappend simulated $code
+    return [list [dict get $table $code] $share]
+}
+
+proc expect_shared_search {name table share} {
+    global simulated
+    set simulated {}
+    lassign [nearest $table 10.0] expected_code expected_neighbour
+    if {[catch {trim_search::search [list shared_frequency $table $share] 10.0 31} result]} {
+        report $name 0 "failed: $result"
+        return
+    }
+    set code [dict get $result code]
+    set picked [dict get $table $code]
+    set step [expr {100.0 * abs([dict get $table [dict get $result neighbour]] - $picked) / $picked}]
+    set ok [expr {$code == $expected_code && abs([dict get $result neighbour] - $code) == 1 \
+        && [near [dict get $result step_pct] $step 1e-9] && [llength [lsort -unique $simulated]] == [llength $simulated] \
+        && [llength $simulated] <= 3}]
+    report $name $ok "code $code (nearest $expected_code), simulated $simulated"
+}
+
+foreach {f16 share error bend} {
+    8.05 0.85 1.05 0.00002  8.43 0.90 0.95 -0.00002  9.9 1.0 1.0 0.0  11.89 0.95 1.05 0.00002
+    12.4 0.95 0.95 -0.00002  10.62 0.80 1.0 0.00001  9.37 0.9 1.05 0.0
+} {
+    set table [bent_table $f16 [expr {0.0145 * $share * $error}] $bend]
+    expect_shared_search [format "search_share_%.2f_%.2f" $f16 $share] $table $share
+}
+set simulated {}
+expect_error search_bad_share {ramp share} {trim_search::search [list shared_frequency [trim_table 9.6] 1.3] 10.0 31}
+
+# The pick from the codes run. Codes 22 and 23 are 0.1 MHz apart.
+proc expect_decide {name known expected_code expected_neighbour} {
+    set result [trim_search::decide $known 10.0 31]
+    if {[dict size $result] == 0} {
+        report $name [expr {$expected_code eq ""}] "no pick"
+        return
+    }
+    report $name [expr {[dict get $result code] == $expected_code && [dict get $result neighbour] == $expected_neighbour}] \
+        "code [dict get $result code], neighbour [dict get $result neighbour]"
+}
+expect_decide decide_bracket_upper {16 9.0 22 9.93 23 10.03} 23 22
+expect_decide decide_bracket_lower {16 9.0 22 9.96 23 10.06} 22 23
+expect_decide decide_just_above {16 9.0 22 9.87 23 9.97} 23 22
+expect_decide decide_just_below {16 9.0 22 10.03 23 10.13} 22 23
+expect_decide decide_above_by_more {16 9.0 22 9.85 23 9.95} "" ""
+expect_decide decide_below_by_more {16 9.0 22 10.05 23 10.15} "" ""
+expect_decide decide_no_pair {16 9.0 22 9.93 24 10.13} "" ""
+expect_decide decide_above_last {16 9.0 30 9.78 31 9.9} 31 30
+expect_decide decide_below_first {16 11.0 0 10.1 1 10.25} 0 1
+
+# Frequency that barely moves from code 16 to 24, then jumps: the line
+# through the runs sends the last run next to the second, far below the
+# target, and the search must fail
+set table [dict create]
+for {set code 0} {$code <= 31} {incr code} {
+    dict set table $code [expr {$code <= 24 ? 9.0 + 0.01 * ($code - 16) : 10.5 + 0.1 * ($code - 25)}]
+}
+set simulated {}
+expect_error search_outside {outside the codes run} {trim_search::search [list table_frequency $table] 10.0 31}
+report search_outside_runs [expr {[llength $simulated] <= 3}] "simulated $simulated"
 
 set table [dict create]
 for {set code 0} {$code <= 31} {incr code} {
