@@ -49,7 +49,7 @@ foreach name ref cold_low cold_high hot_low hot_high
     stop when time > $&t_end
     resume
   end
-  wrdata clk_$name.txt v(clk_out) v(bias_ready)
+  wrdata clk_{$name}.txt v(clk_out) v(bias_ready)
 
   let index_next = $index + 1
   set index = "$&index_next"
