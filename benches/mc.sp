@@ -20,9 +20,9 @@ set wr_vecnames
 save v(clk_out) v(bias_ready)
 let half = vdd_level / 2
 
-* As in the osc bench, but the run ends about five periods into the window.
-* Periods differ by under 0.01 % within a run, so five give the mean within
-* 0.002 % at about three quarters of the run time.
+* As in the osc bench, but the run ends four or five periods into the window.
+* Periods differ by under 0.01 % within a settled run, so these give the
+* mean within 0.002 % in three quarters of the run time.
 stop when v(bias_ready) > $&half
 tran 0.2n 4u 0 0.2n
 let t_ready = time[length(time) - 1]
