@@ -21,6 +21,13 @@ namespace eval trim_search {
     # that period. It serves the first guess only.
     variable unit_share 0.0145
 
+    # The comparator delays grow with R as well, so the period moves faster
+    # than the ramp share alone gives: by 0 % at tt, 2 % at ss_cold and 8 %
+    # at ff_hot in this search's own runs. The first guess takes 8 %, which
+    # puts the second code next to the pick at all three corners for any
+    # value from 2 to 15 %.
+    variable delay_factor 1.08
+
     # A target just beyond the two adjacent codes run is taken as nearest
     # to the outer one when it lies within this share of their step.
     variable beyond_share 0.4
@@ -196,6 +203,7 @@ proc trim_search::simulate {root includes code} {
 # towards the target. The pick then comes from the runs alone (see decide).
 proc trim_search::search {measure target last {nominal 16}} {
     variable unit_share
+    variable delay_factor
 
     set known [dict create]
     lassign [{*}$measure $nominal] first share
@@ -208,7 +216,7 @@ proc trim_search::search {measure target last {nominal 16}} {
     dict set known $nominal $first
 
     # First guess
-    set guess [expr {$nominal - ($first / $target - 1.0) / ($unit_share * $share)}]
+    set guess [expr {$nominal - ($first / $target - 1.0) / ($unit_share * $share * $delay_factor)}]
     set second [clamp [expr {round($guess)}] $last]
     if {$second == $nominal} {
         set second [expr {$first < $target ? $nominal + 1 : $nominal - 1}]

@@ -287,7 +287,9 @@ proc nearest {table target} {
 }
 
 # Period against code with the ramp share of the nominal run, a bend and a
-# slope off the first guess by 5 %: f16 from 8.0 to 12.4 MHz
+# slope off the first guess by 5 %: f16 from 8.0 to 12.4 MHz. Codes 16, 1
+# and 2 with 16 at 11.886 MHz and a slope 8 % off are the ff_hot runs that
+# missed code 3 before the first guess took the delays in.
 proc bent_table {f16 slope bend} {
     set table [dict create]
     for {set code 0} {$code <= 31} {incr code} {
@@ -324,9 +326,16 @@ foreach {f16 share error bend} {
     8.05 0.85 1.05 0.00002  8.43 0.90 0.95 -0.00002  9.9 1.0 1.0 0.0  11.89 0.95 1.05 0.00002
     12.4 0.95 0.95 -0.00002  10.62 0.80 1.0 0.00001  9.37 0.9 1.05 0.0
 } {
-    set table [bent_table $f16 [expr {0.0145 * $share * $error}] $bend]
+    set table [bent_table $f16 [expr {0.0145 * 1.08 * $share * $error}] $bend]
     expect_shared_search [format "search_share_%.2f_%.2f" $f16 $share] $table $share
 }
+# ff_hot: 11.8860 MHz at 16, ramp share 0.896, 9.8198 MHz at 1 and 9.9342 MHz at 2
+set table [dict create]
+for {set code 0} {$code <= 31} {incr code} {
+    dict set table $code [expr {1e3 / (84.133 + 1.1773 * (16 - $code))}]
+}
+expect_shared_search search_ff_hot $table 0.896
+
 set simulated {}
 expect_error search_bad_share {ramp share} {trim_search::search [list shared_frequency [trim_table 9.6] 1.3] 10.0 31}
 
