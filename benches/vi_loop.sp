@@ -39,7 +39,7 @@ iinj 0 vp dc 0 ac 0
 xmirror vdd 0 vp pd rst rst src ramp1 ramp2 repl pmos_mirror
 xres src 0 trim0 trim1 trim2 trim3 trim4 trim_resistor
 xstart vdd 0 pd vp repl vbp bias_ready bias_start
-xcvp vdd vp cap_cmim w=63u l=63u m=1
+xcvp vdd vp cap_cmim w=66u l=66u m=1
 cw_vp vp 0 20f
 cw_src src 0 10f
 cw_repl repl 0 5f

@@ -9,10 +9,11 @@ xres SRC VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 trim_resistor
 * kick, VBP, bias-ready and power-down pull-ups
 xstart VDD VSS PD VP REPL VBP BIAS_READY bias_start
 
-* Compensation at VP, 6 pF on top of about 3.3 pF of gate. It keeps the crossover near 1.5 MHz,
-* below the 10 MHz transit frequency of the 7 um mirror devices, for at least 61 degrees at every
-* corner and code. It goes to VDD, so supply steps do not move Vsg.
-xcvp VDD VP cap_cmim w=63u l=63u m=1
+* Compensation at VP, 6.5 pF on top of about 8 pF of gate. It keeps the crossover between 0.9 and
+* 2.1 MHz, below the 10 MHz transit frequency of the 7 um mirror devices, for at least 60 degrees
+* at every corner, crossing and code. It goes to VDD, so supply steps do not move Vsg.
+* Do not add more: it slows the kick, and 7.35 pF took start-up at ss, 1.08 V, 105 C past 600 ns.
+xcvp VDD VP cap_cmim w=66u l=66u m=1
 
 * estimated wire loads inside the block
 cw_vp VP VSS 20f

@@ -11,12 +11,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {PD switch, wide so its drop and its mismatch stay near 2 mV and 0.03 %} -60 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MS l=7u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MS l=7u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 30 0 1 {name=l5 lab=src_drain}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=VP}
 C {lab_pin.sym} 340 -30 0 1 {name=l7 lab=src_switch}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VDD}
-T {112 um2 at about 0.35 V overdrive: 0.17 % sigma of dI/I between source and leg} 260 50 0 0 0.15 0.15 {}
+T {280 um2, wide so that VP stays 150 mV above the OTA sink at ss, 1.08 V, 105 C and code 31} 260 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MSC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 30 0 1 {name=l9 lab=SRC}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VSS}
@@ -36,7 +36,7 @@ C {lab_pin.sym} -20 260 0 0 {name=l18 lab=PD}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=VDD}
 T {PD switch, as MSS} -60 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M1 l=7u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M1 l=7u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 290 0 1 {name=l21 lab=leg1_drain}
 C {lab_pin.sym} 300 260 0 0 {name=l22 lab=VP}
 C {lab_pin.sym} 340 230 0 1 {name=l23 lab=leg1_switch}
@@ -79,7 +79,7 @@ C {lab_pin.sym} -20 520 0 0 {name=l46 lab=PD}
 C {lab_pin.sym} 20 490 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 20 520 0 1 {name=l48 lab=VDD}
 T {PD switch, as MSS} -60 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=M2 l=7u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=M2 l=7u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 550 0 1 {name=l49 lab=leg2_drain}
 C {lab_pin.sym} 300 520 0 0 {name=l50 lab=VP}
 C {lab_pin.sym} 340 490 0 1 {name=l51 lab=leg2_switch}
@@ -122,12 +122,12 @@ C {lab_pin.sym} -20 780 0 0 {name=l74 lab=PD}
 C {lab_pin.sym} 20 750 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 20 780 0 1 {name=l76 lab=VDD}
 T {PD switch for a quarter-size branch} -60 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=MR l=7u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=MR l=7u w=9.375u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 810 0 1 {name=l77 lab=REPL}
 C {lab_pin.sym} 300 780 0 0 {name=l78 lab=VP}
 C {lab_pin.sym} 340 750 0 1 {name=l79 lab=repl_switch}
 C {lab_pin.sym} 340 780 0 1 {name=l80 lab=VDD}
-T {same length as the group, width set so that a VBP unit carries 5.35 uA at code 16} 260 830 0 0 0.15 0.15 {}
+T {same length as the group, scaled with MS so that a VBP unit carries 5.35 uA at code 16} 260 830 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=VP}

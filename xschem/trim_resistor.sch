@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Base segment: an rhigh share in series with the rppd. base_length sets R16 (26.0 kohm at typical, 27 C), set from the delays of the whole circuit with the extracted core at typical} -80 -130 0 0 0.3 0.3 {}
+T {Base segment: an rhigh share in series with the rppd. base_length sets R16 (about 26.3 kohm at typical, 27 C), so that code 16 runs near 9.9 MHz at typical and codes 0 and 31 still reach 10 MHz within 2 % at ff, 1.32 V, -40 C and ss, 1.08 V, 105 C} -80 -130 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RH w=4.4e-6 l=share_length model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l85 lab=TOP}
 C {lab_pin.sym} 0 30 0 1 {name=l86 lab=base_joint}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1260 1300 0 0 {name=l82 lab=TRIM0}
 C {lab_pin.sym} 1300 1330 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1300 1300 0 1 {name=l84 lab=VSS}
 T {as MB4} 1220 1350 0 0 0.15 0.15 {}
-C {code.sym} -400 1560 0 0 {name=params only_toplevel=false value=".param unit_length=2.733u base_length=144.7u share_length=4.2u"}
+C {code.sym} -400 1560 0 0 {name=params only_toplevel=false value=".param unit_length=2.77u base_length=146.65u share_length=4.2u"}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=TOP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=TRIM0}
