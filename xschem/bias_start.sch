@@ -122,7 +122,7 @@ C {lab_pin.sym} 1260 780 0 0 {name=l74 lab=ready}
 C {lab_pin.sym} 1300 810 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1300 780 0 1 {name=l76 lab=VSS}
 T {minimum logic, small for PD leakage} 1220 830 0 0 0.15 0.15 {}
-T {Kick reference and replica copies (taper at about 10 % of the replica current)} -80 910 0 0 0.3 0.3 {}
+T {Kick reference and replica copies (taper from about 8 % of the replica current)} -80 910 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MKW1 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l77 lab=kick_gate}
 C {lab_pin.sym} -20 1040 0 0 {name=l78 lab=VSS}
@@ -183,6 +183,18 @@ C {lab_pin.sym} 2860 1040 0 0 {name=l114 lab=REPL}
 C {lab_pin.sym} 2900 1070 0 1 {name=l115 lab=kick_src}
 C {lab_pin.sym} 2900 1040 0 1 {name=l116 lab=VSS}
 T {unit copy of MF, identical so the ratio holds in weak inversion} 2820 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1040 0 0 {name=MKC5 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1010 0 1 {name=l950 lab=kick_gate}
+C {lab_pin.sym} 3180 1040 0 0 {name=l951 lab=REPL}
+C {lab_pin.sym} 3220 1070 0 1 {name=l952 lab=kick_src}
+C {lab_pin.sym} 3220 1040 0 1 {name=l953 lab=VSS}
+T {as MKC4; the fifth and sixth copies start the taper earlier, because the 40 um source overshoots more current per mV of VP} 3140 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 1040 0 0 {name=MKC6 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3540 1010 0 1 {name=l954 lab=kick_gate}
+C {lab_pin.sym} 3500 1040 0 0 {name=l955 lab=REPL}
+C {lab_pin.sym} 3540 1070 0 1 {name=l956 lab=kick_src}
+C {lab_pin.sym} 3540 1040 0 1 {name=l957 lab=VSS}
+T {as MKC4} 3460 1090 0 0 0.15 0.15 {}
 T {Kick mirror: 32 times the reference surplus, limited by RK} -80 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MKD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l117 lab=kick_gate}
