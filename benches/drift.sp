@@ -27,7 +27,7 @@ foreach name ref cold_low cold_high hot_low hot_high
   * The temperature is set after reset, which would restore the deck's own
   option temp = $temperatures[$index]
 
-  * Stops at BIAS_READY, at the window 0.6 us later and about ten periods on,
+  * Stops at BIAS_READY, at the window 0.6 us later and four or five periods on,
   * as in the osc bench
   let half = $supplies[$index] / 2
   delete all
@@ -44,7 +44,7 @@ foreach name ref cold_low cold_high hot_low hot_high
     let t_estimate = t_window - 0.4u
     let two_periods = 250n
     meas tran two_periods trig v(clk_out) val=$&half td=$&t_estimate rise=1 targ v(clk_out) val=$&half td=$&t_estimate rise=3
-    let t_end = t_window + 5.25 * two_periods
+    let t_end = t_window + 2.75 * two_periods
     delete all
     stop when time > $&t_end
     resume

@@ -143,6 +143,83 @@ Whole-circuit frequency at typical
    adds to C. R16 was lowered from 27.5 kohm to 26.3 kohm with R_u kept at 1.45 % of it, which
    gave 10.003 MHz.
 
+Windows from the deck's own BIAS_READY
+   The whole-macro windows were fixed at 1.8 to 3.0 us. The loop settles with a time
+   constant of about 110 ns after BIAS_READY, and at ss, 1.08 V, 105 C the resistor top is
+   still 4.8 % low 235 ns after it, so a fixed window that opens too early reads a drift point
+   slow. Each run of the osc, mc, drift and trim benches now stops at BIAS_READY (``stop
+   when``), again 0.6 us later where the window opens, and once more after an estimate of
+   the window's length made from two periods measured in the 0.4 us before it. The osc
+   window holds about ten periods (at least 8 are required), and the mc and drift windows
+   four or five (at least 4), because periods within a settled run differ by under 0.01 %. The
+   measurement takes BIAS_READY as its last rise through VDD/2 after which it stays high,
+   and fails with no figure when there is none, when a window would open earlier than 0.6 us
+   after it, or when it holds too few periods. The first osc run at ss_cold gave no figure,
+   because two periods did not fit into the 0.3 us first used for the estimate.
+
+   Every shortened window was checked against the bench as it was (commit a332ab9, fixed
+   1.8 to 3.0 us window, same circuit, ``signoff sim`` with ``-j 1``, extracted core):
+
+   =====================================  ===========  ===========  ==========  ==========
+   Bench and point                         old (MHz)    new (MHz)    old duty    new duty
+   =====================================  ===========  ===========  ==========  ==========
+   osc, tt                                 9.99489      9.99507      50.068 %    50.068 %
+   osc, ss_cold                            8.42697      8.42695      50.093 %    50.094 %
+   osc, ss, 1.08 V, 105 C                  8.08527      8.08510      50.093 %    50.093 %
+   mc, tt, sample 1                        9.94760      9.94749      50.040 %    50.040 %
+   mc, tt, sample 2                        9.98991      9.98990      50.266 %    50.265 %
+   drift at ss_cold, 105 C, 1.08 V point   8.08527      8.08510
+   =====================================  ===========  ===========  ==========  ==========
+
+   The largest difference is 0.0021 % in frequency and 0.001 points in duty cycle. The
+   drift bench at ss_cold gave 3.4331 % before and 3.4363 % after, and each of its five
+   points agreed within 0.0022 %. The osc runs took 86 s against 123 s at tt, and the two mc
+   samples 122 s against 240 s. The 0.2 ns step limit stays.
+
+   The drift window was then cut from about ten periods to four or five, and checked against
+   the ten-period deck on the circuit of this commit (``signoff sim signoff/wake_osc.toml
+   drift``, extracted core, both decks at once). At tt the figure went from 3.1623 % to
+   3.1606 % and at ss_cold from 3.3343 % to 3.3348 %. The largest difference at any point
+   was 0.002 % (9.5817 against 9.5819 MHz at tt, 105 C, 1.08 V). The runs took 5.6 and
+   6.4 minutes against 7.7 and 8.0.
+
+Drift deck file names
+   ngspice read ``clk_$name.txt`` as a variable named ``name.txt``, so no point wrote its
+   file. The deck writes ``clk_{$name}.txt``. A vector made before a ``tran`` is not seen
+   after it, because each ``tran`` makes a new plot, so the loop sets VDD/2 again after each
+   run.
+
+Trim search in three runs
+   The trim bench ran a binary search on the whole macro, five 3 us runs a corner. It now
+   runs code 16, then a first guess from it, then the neighbour of that guess towards 10 MHz
+   on a straight line through the two measured periods. The first guess takes each code as
+   1.45 % of R16, scaled by the ramp's share of the period (about 0.9) and by 1.08, because
+   the comparator delays grow with R as well. Without the 1.08 the search ran codes 16, 1
+   and 2 at ff_hot, with 10 MHz 0.58 of a step past code 2, and stopped. The pick is the
+   nearer of two adjacent codes around 10 MHz, an end code when 10 MHz lies beyond it, or
+   the outer code of a pair when 10 MHz lies less than 0.4 of a step beyond it. In any other
+   case the bench fails and lists the codes it ran. step_pct always comes from two adjacent
+   codes that ran. At ss_cold it picked code 28 at 10.0254 MHz with a 1.632 % step, where
+   the old search gave code 28, 10.0251 MHz and 1.628 % (old circuit). The 1.45 % follows the
+   trim resistor and must change with it.
+
+Events of the wake benches
+   The wake benches time each event from the macro's own edges. A bench-side stimulus module
+   (benches/wake_stimulus.sv) runs in the same Icarus process as the sequencer, because
+   Icarus runs one simulation per ngspice process and a second d_cosim instance stopped the
+   run. It drives PD through a dac_bridge with 100 ps edges and the kit inverter, and VREF
+   through a dac_bridge with 20 ns edges and the 10 kohm source. The wake bench releases PD
+   at 200 ns, gives a 20 ns PD pulse on the seventh CLK_OUT rise after CLK_VALID (after the
+   six periods that first_period reads), and removes VREF on the second rise after CLK_VALID
+   returns. The wake_mid bench gives its 20 ns pulse on the third CLK_OUT rise after
+   BIAS_READY, while the sequencer counts. A second release inside the wake deck would have
+   needed about 8 us at ss, 1.08 V, 105 C, so it has a deck of its own. BIAS_READY rises are
+   counted on the saved samples, because signoff takes a ``meas`` that finds no edge as a
+   failed run. In ``let`` lines a ``>`` is read as output redirection, so the decks use
+   ``gt`` and ``lt``. wake_mid at ff_hot stopped with "timestep too small" at 3.38 us, after
+   every figure had been measured, and now ends at 3.3 us, after the latest event (CLK_VALID
+   near 2.8 us at ss, 1.08 V, 105 C).
+
 V-to-I converter
 ----------------
 
@@ -216,6 +293,72 @@ Mirror ratios in weak inversion
    A 4 um copy of a 1 um diode gave 5.4 times the current, not 4. Every copy is now made of
    identical unit devices. The 2 um PD switches put 0.27 % sigma between source and leg, so
    they are now 8 um, and source to leg is 0.185 % sigma (60 seeds in a scratch run at tt).
+
+Detectors kept their state through a short PD pulse
+   A 100 ns PD pulse in the middle of a wake-up at ss, 1.08 V, 105 C gave CLK_VALID 2.29 us
+   after the release, with two BIAS_READY rises and the resistor top at 7 % of VREF at the
+   first. The release detector (release_det) and the ready detector (ready_det) were
+   returned to their power-down level only by their 0.3 um x 20 um references, so after the
+   pulse the kick stayed disarmed and ready_det still held its running level. A 0.5 um
+   PMOS on pd_b from VDD to each node (MRR, MRDR) now resets it within the pulse. The
+   detectors' pull-down paths are open in power-down, so this adds no static current
+   (434.4 nA at ff_hot, ``pd`` bench). The same deck then gives CLK_VALID 1.80 us after the
+   pulse, one BIAS_READY rise and the resistor top at 78 % of VREF (scratch copy of the
+   ``wake_mid`` deck with a 100 ns pulse, old mirror). The shortest PD pulse is 20 ns. The
+   other state nodes (released, release_ref, ready_hold, kick_gate, boost and the sense
+   resistor) either follow the detectors or have PD switches already. The sense resistor
+   nodes do not fully discharge in 20 ns, but ready_det is held high through the pulse.
+
+Headroom at the slow, hot, low-supply crossing (third attempt at the loop gain)
+   At ss, 1.08 V, 105 C and code 31 the old 16 um source needed VP near 0.3 V to carry the
+   largest current, so the OTA's output sink left saturation, the loop gain fell to 33.7 dB
+   and the resistor top settled at 289.9 mV. The source MS, the legs M1 and M2 and the
+   replica MR are now 2.5 times wider at the same 7 um length and ratio (40 um and
+   9.375 um). The replica has to follow, because it sets VBP and the detectors' thresholds.
+   In a scratch operating point at that crossing VP is 0.465 V, 168 mV above the knee of the
+   composite sink (its degeneration and its lower device) and 85 mV above the saturation
+   voltage of its upper device alone. Meeting 150 mV against the upper device alone would
+   need about 64 um (scratch runs: 47, 108 and 145 mV at 32, 48 and 64 um). The plan's 50 dB
+   loop gain is now met everywhere it was run (``vi_loop`` bench, extracted core, worst of
+   codes 0, 16 and 31, before the kick taper below): 54.8 dB at tt, 55.7 dB at ss_cold,
+   51.8 dB at ff_hot, 51.2 dB at ss, 1.08 V, 105 C, 50.4 dB at ff, 1.08 V, 105 C and 57.4 dB
+   at ff, 1.32 V, -40 C. The first two attempts reached 48.0 dB at ff_hot (OTA resizing and
+   a two-stage OTA, above).
+
+Phase margin with the wider source
+   With the wider mirror and 6 pF at VP the margin at ff, 1.32 V, -40 C fell to 59.7 degrees
+   at code 0. The VP capacitor is now 66 um x 66 um (6.5 pF), which gives 60.7 degrees
+   there and 64.3 to 68.6 degrees at the three corners. 7.35 pF gave 62.1 degrees but slowed
+   the kick so much that BIAS_READY came 614 ns after release at ss, 1.08 V, 105 C.
+
+Kick overshoot with VREF at 0 V
+   With the wider source, BIAS_READY rose with VREF at 0 V at ff_hot (``startup`` bench,
+   ``ready_without_vref``). The kick pulled the resistor top to 156 mV, about half the
+   running current, before its taper cut it off, and with VREF at 0 V the OTA's input pair
+   has no headroom left (the tail sits at about 0.6 V and both drains near 0.57 V), so it
+   barely pulls VP back up. The ready detector then crossed within about 300 ns. The old
+   source gave less current for the same overshoot of VP. The taper now has six replica
+   copies instead of four, so it starts at two thirds of the current it did, and the peak is
+   120 mV (scratch deck of the startup bench at ff_hot; 129 and 124 mV with one weak
+   reference fewer or a 1.5 times longer kick resistor). The kick then ends later at every
+   corner: BIAS_READY after release is 393, 518 and 310 ns at tt, ss_cold and ff_hot, and
+   630 ns at ss, 1.08 V, 105 C, against 344, 456, 267 and 567 ns with four copies
+   (``startup`` bench, extracted core, worst code). Eight copies gave 438, 603, 356 and
+   680 ns.
+
+Trim centre
+   A 5-bit linear trim spans R0 / R31 = 1 + 31 R_u / R31. With R_u at 1.45 % of R16, R31 is
+   0.7825 R16 and R0 is 1.232 R16, a span of 1.574 in resistance, and the delays, which do
+   not scale with R, shrink it in frequency. At code 16 the two crossings give 8.08 MHz
+   (ss, 1.08 V, 105 C) and 12.47 MHz (ff, 1.32 V, -40 C), so hitting 10 MHz at both would
+   take a frequency span of 1.543, while the trim gives 1.518. freq_trimmed only needs
+   1.543 x 9.8 / 10.2 = 1.483, so both ends can be reached within the row if the centre
+   moves down. base_length and unit_length were both scaled by 1.0135 (146.65 um and
+   2.77 um), which keeps R_u at 1.45 % of R16 and puts code 16 at 9.895 MHz at tt. Code 0 then
+   gives 10.124 MHz at ff, 1.32 V, -40 C and code 31 gives 9.959 MHz at ss, 1.08 V, 105 C
+   (``osc`` bench with ``--at code=N``, extracted core, before the kick taper change), a
+   margin of 0.75 % and 1.6 % to the row's ends. Centring both margins would put code 16 near
+   9.855 MHz, but that moves ss_cold's pick to code 29, the edge of trim_code_margin.
 
 Crossings
 ---------

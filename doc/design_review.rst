@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work, by reading and hand arithmetic against the
 specification, the locked limits and the kit's model files. A second reading of the plan
-added the cases R2-1 and R2-2, and a reading of the first whole circuit added R3-1 to R3-5.
+added the cases R2-1 and R2-2, a reading of the first whole circuit added R3-1 to R3-5, and
+a review of the drawn core (a clean-clone CI run, the crossings, and decks that change the
+mode while running) added R4-1 to R4-9.
 Each line gives the failing case, its severity, the fix that
 is now in the design (or the reason for none) and the bench or run that covers it.
 
@@ -141,3 +143,69 @@ is now in the design (or the reason for none) and the bench or run that covers i
      - M1A and M1B (INP) sit on one diagonal, M2A and M2B (INN) on the other.
      - placement table in the design notes and the layout plot, read against the layout
        script
+   * - R4-1
+     - A PD pulse in the middle of a wake-up left the release detector disarmed, so the kick
+       stayed off, and CLK_VALID came 2.25 us after the release at ss, 1.08 V, 105 C. A
+       30 ns pulse while running gave the same slow re-wake (1.78 us at tt).
+     - breaks wake time at a legal condition
+     - PD resets release_det and ready_det through a 0.5 um PMOS of its own, within 20 ns.
+     - ``wake`` (pulse while running) and ``wake_mid`` (pulse during a wake-up) benches,
+       rows ``run_pulse_wake`` and ``wake_pulse_wake`` at every corner, and both benches at
+       the two crossings in the design notes
+   * - R4-2
+     - In the same case BIAS_READY rose for about 100 ns just after the release, while VP
+       was still at VDD.
+     - breaks the meaning of BIAS_READY
+     - the same reset of ready_det
+     - rows ``run_pulse_ready`` and ``wake_pulse_ready`` (exactly one rise),
+       ``run_pulse_bias`` and ``wake_pulse_bias`` (resistor top at least half of VREF at that
+       rise), ``run_pulse_valid_low`` and ``wake_pulse_valid_low``
+   * - R4-3
+     - ss, 1.08 V, 105 C, code 31: VP near 0.3 V, OTA sink out of saturation, loop gain
+       33.7 dB, resistor top 289.9 mV.
+     - breaks bias_regulation at a legal condition
+     - Source, legs and replica 2.5 times wider at the same length and ratio, 6.5 pF at VP,
+       and six replica copies in the kick taper to keep BIAS_READY low with VREF at 0 V.
+     - ``vi_loop`` and ``startup`` at every corner, and both at the crossings in the design
+       notes
+   * - R4-4
+     - A clean-clone CI took 245 CPU-minutes and 34.5 minutes on 8 cores, and the drift
+       bench did not finish within its time-out.
+     - breaks landing
+     - Windows from each run's own BIAS_READY, runs that stop when the window is full, at
+       most three trim runs a corner, both configurations at once, and time-outs at twice a
+       loaded run.
+     - the clean-clone CI run's wall and CPU time and its longest bench, in the README
+   * - R4-5
+     - The wake bench removed VREF at a fixed 2.61 us, inside its settled window at ss,
+       1.08 V, 105 C, and reported first_period 13.6 %.
+     - a bench reports a false miss
+     - The VREF loss is timed from CLK_VALID after the pulse while running, after the
+       settled window.
+     - ``wake`` bench at every corner and at ss, 1.08 V, 105 C in the design notes
+   * - R4-6
+     - ff, 1.32 V, -40 C: code 0 gave 10.23 MHz.
+     - breaks freq_trimmed at a legal condition
+     - Code 16 moved to about 9.9 MHz at tt with R_u still 1.45 % of R16. Codes 0 and 31 at
+       the crossings stay listed.
+     - ``trim`` bench at every corner, and the trim bench at the crossings in the design notes
+   * - R4-7
+     - A window from a fixed 0.9 us reads the drift point at ss, 1.08 V, 105 C about 0.45 %
+       slow, because the loop is still settling.
+     - erodes freq_drift
+     - Each window opens 0.6 us after the run's own BIAS_READY, and the measurement fails
+       if it would open earlier.
+     - the side-by-side runs in the design notes ("Windows from the deck's own BIAS_READY"),
+       and the window tests in ``make test``
+   * - R4-8
+     - The PD-pulse runs would add about 23 CPU-minutes to CI.
+     - erodes the CI budget
+     - The pulse while running goes into the wake deck, and the pulse during a wake-up has
+       one short deck.
+     - CPU time of the clean-clone CI run in the README
+   * - R4-9
+     - Widening the source and legs without the replica halves the VBP units and leaves the
+       replica below the ready detector's rise point.
+     - breaks bias_startup and wake_time
+     - The replica is widened by the same factor (9.375 um).
+     - ``startup`` and ``wake`` at every corner

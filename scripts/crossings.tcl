@@ -59,8 +59,8 @@ close $channel
 # name, corner, --at values, benches
 set blocks {comparator vi_loop startup core osc pd}
 set crossings [list \
-    [list ss_hot ss_cold temp=105 [concat $blocks trim wake]] \
-    [list ff_cold ff_hot temp=-40 [concat $blocks trim wake]] \
+    [list ss_hot ss_cold temp=105 [concat $blocks trim wake wake_mid]] \
+    [list ff_cold ff_hot temp=-40 [concat $blocks trim wake wake_mid]] \
     [list ff_hot_low ff_hot vdd=1.08 $blocks] \
     [list tt_rwcs_cbcs tt_rwcs_cbcs "" $blocks] \
     [list tt_rbcs_cwcs tt_rbcs_cwcs "" $blocks]]

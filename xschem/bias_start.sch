@@ -122,7 +122,7 @@ C {lab_pin.sym} 1260 780 0 0 {name=l74 lab=ready}
 C {lab_pin.sym} 1300 810 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1300 780 0 1 {name=l76 lab=VSS}
 T {minimum logic, small for PD leakage} 1220 830 0 0 0.15 0.15 {}
-T {Kick reference and replica copies (taper from about 8 % of the replica current)} -80 910 0 0 0.3 0.3 {}
+T {Kick reference and replica copies (taper from about 7 % of the replica current)} -80 910 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MKW1 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l77 lab=kick_gate}
 C {lab_pin.sym} -20 1040 0 0 {name=l78 lab=VSS}
