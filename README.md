@@ -34,7 +34,7 @@ the preamplifier's gain of about 140 hides.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREF | analog in | 0.3 V from a source of up to 10 kohm, loaded only by gates |
-| PD | digital in | power-down, active high |
+| PD | digital in | power-down, active high, shortest pulse 20 ns |
 | TRIM[4:0] | digital in, static | frequency trim, binary, code 16 nominal, a higher code is faster |
 | CLK_OUT | digital out | clock into 100 fF, low in power-down and until BIAS_READY |
 | BIAS_READY | digital out | the V-to-I loop carries its current, low in power-down |
@@ -108,17 +108,18 @@ tclsh scripts/crossings.tcl  # block benches at the crossings, outside CI
 ```
 
 CI (`.ci/run`) builds everything from source, runs `make test`, prints `signoff/pending`, and
-runs `signoff run` on every configuration in `signoff/`.
+runs `signoff run` on every configuration in `signoff/`, both at once, each into its own log
+under build/ci, which it prints afterwards.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: ota, pmos_mirror, trim_resistor, bias_start, comparator, sr_latch, clock_driver |
-| spice/ | hand-written levels: vi_converter, osc_core, wake_osc, and the sequencer's d_cosim wrapper |
+| spice/ | hand-written levels: vi_converter, osc_core, wake_osc |
 | layout/ | osc_core.tcl, the Magic script that draws osc_core |
 | rtl/ | wake_sequencer.sv |
-| benches/ | ngspice decks, one for each bench, and fixture.sp, the board that every whole-macro deck includes |
+| benches/ | ngspice decks, one for each bench, fixture.sp, the board that every whole-macro deck includes, and wake_stimulus.sv, the wake benches' stimulus, which runs beside the sequencer in Icarus |
 | scripts/ | clock measurement, bench post scripts, the trim search and the crossings runner (Tcl), and the layout plot (KLayout Python) |
 | tests/ | tests of the scripts; tests/cases holds the synthetic waveforms, made by tests/make_cases.tcl; tests/faults holds the planted faults |
 | doc/ | design review table and design notes |
