@@ -364,15 +364,12 @@ Crossings
 ---------
 
 Each block's shortest bench was run once at the crossings of process, supply and
-temperature, outside CI, by ``tclsh scripts/crossings.tcl``. It writes a configuration with
-the specification's corners, the two extra resistor and capacitor corners, and the
-project's benches, and calls ``signoff sim build/crossings/crossings.toml comparator vi_loop
-startup core osc pd [trim] --corner CORNER --at NAME=VALUE --samples 0``. The runs use the
-extracted core and the circuit of this commit. The first three crossings ran with the
-fixture's bond wire still at 1 ohm and 1 nH (the 1 nH was dropped afterwards). The script
-was stopped for time after them, and the two typical-transistor cases with resistors and
-capacitors at opposite extremes were then run by the same ``signoff sim`` command on the
-final fixture.
+temperature, outside CI, by ``tclsh scripts/crossings.tcl -jobs 4`` on commit a6ba297 (the
+circuit of the clean-clone CI run in the README). It writes a configuration with the
+specification's corners, the two extra resistor and capacitor corners, and the project's
+benches, and calls ``signoff sim build/crossings/crossings.toml comparator vi_loop startup
+core osc pd [trim wake wake_mid] --corner CORNER --at NAME=VALUE --samples 0``. Every run
+uses the extracted core. The whole script took 14.7 minutes and 40 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -383,55 +380,68 @@ final fixture.
      - ff, 1.32 V, -40 C (``--corner ff_hot --at temp=-40``)
      - ff, 1.08 V, 105 C (``--corner ff_hot --at vdd=1.08``)
    * - frequency at code 16
-     - 8.08 MHz
-     - 12.47 MHz
-     - 11.74 MHz
+     - 8.013 MHz
+     - 12.341 MHz
+     - 11.622 MHz
    * - trim pick (frequency, step)
-     - code 31 (10.00 MHz, 1.45 %), outside 2 to 29
-     - code 0 (10.23 MHz, 1.10 %), outside 2 to 29 and above 10.2 MHz
+     - code 31 (9.956 MHz, 1.51 %), outside 2 to 29
+     - code 0 (10.124 MHz, 1.09 %), outside 2 to 29 (1)
      - not run
    * - V-to-I loop gain, worst code
-     - 33.7 dB (code 31)
-     - 53.9 dB
-     - 37.9 dB
+     - 51.2 dB (code 31)
+     - 57.4 dB
+     - 50.4 dB
    * - phase margin, worst code
-     - 72.7 deg
-     - 62.1 deg
-     - 70.1 deg
+     - 71.5 deg
+     - 60.8 deg
+     - 69.3 deg
    * - BIAS_READY, worst code
-     - 576 ns
-     - 222 ns
-     - 344 ns
+     - 630 ns, above 600 ns
+     - 282 ns
+     - 384 ns
    * - resistor top 1 us after release, worst code
-     - 289.9 mV (code 31), below 290 mV
-     - 299.5 mV
-     - 298.1 mV
+     - 290.8 mV (code 31)
+     - 299.9 mV
+     - 299.1 mV
+   * - PD release to CLK_VALID, first period
+     - 1.822 us, 0.001 %
+     - 1.080 us, 0.003 %
+     - not run
+   * - CLK_VALID after a 20 ns PD pulse while running, during a wake-up
+     - 1.669 us, 1.672 us
+     - 1.166 us, 1.164 us
+     - not run
    * - comparator delay
      - 4.79 ns
      - 3.01 ns
      - 3.88 ns
    * - running current
-     - 173.9 uA
-     - 248.5 uA
-     - 243.1 uA
+     - 166.9 uA
+     - 238.3 uA
+     - 233.2 uA
    * - power-down current
-     - 35.3 nA
-     - 8.7 nA
-     - 334.7 nA
+     - 38.9 nA
+     - 8.9 nA
+     - 382.7 nA
 
-With typical transistors, wcs resistors and bcs capacitors (``--corner tt_rwcs_cbcs``) code
-16 gives 9.94 MHz, the loop gain is 51.4 dB and the margin 65.6 degrees, BIAS_READY comes at
-322 ns, the comparator delay is 3.56 ns and the running current 185.8 uA. With bcs resistors
-and wcs capacitors (``--corner tt_rbcs_cwcs``) the figures are 10.23 MHz, 49.7 dB, 70.0
-degrees, 368 ns, 3.66 ns and 224.1 uA. The trim bench was not run at these two.
+(1) The trim search stopped there with "timestep too small" at code 1 (1.37 us into the run).
+The osc bench at the same crossing with ``--at code=0`` and ``--at code=1`` finished, with
+10.124 and 10.235 MHz.
 
-Every block works at all five crossings. The trim range does not reach 10 MHz with two
-codes to spare at the first two, and at ff, 1.32 V, -40 C code 0 still runs 2.3 % fast, so
-freq_trimmed would miss there. At ss, 1.08 V, 105 C, code 31 leaves the OTA's output sink in
-triode (VP near 0.3 V), which lowers the loop gain to 33.7 dB and the resistor top to
-289.9 mV. The loop gain is also below the plan's 50 dB at ff, 1.08 V, 105 C and just below
-it with bcs resistors and wcs capacitors. These cases stand in signoff/pending under
-``crossing:`` keys.
+Both PD-pulse benches give exactly one BIAS_READY rise after each pulse, CLK_VALID low until
+it, and the resistor top at 0.82 (ss, 1.08 V, 105 C) and 0.67 (ff, 1.32 V, -40 C) of VREF
+when it rises. With typical transistors, wcs resistors and bcs capacitors (``--corner
+tt_rwcs_cbcs``) code 16 gives 9.840 MHz, the loop gain is 55.5 dB and the margin 64.8
+degrees, BIAS_READY comes at 375 ns, the comparator delay is 3.56 ns and the running current
+178.8 uA. With bcs resistors and wcs capacitors (``--corner tt_rbcs_cwcs``) the figures are
+10.131 MHz, 54.1 dB, 68.5 degrees, 411 ns, 3.66 ns and 215.0 uA. The trim bench was not run
+at these two.
+
+Every block works at all five crossings, and freq_trimmed and bias_regulation now hold at
+both trim crossings. The trim still needs codes 31 and 0 there, which trim_code_margin does
+not allow (design notes, "Trim centre"), and at ss, 1.08 V, 105 C BIAS_READY comes 30 ns
+late, the cost of the earlier kick taper. These cases stand in signoff/pending under
+``crossing:`` keys, with the trim search's solver stop at the fast, cold crossing.
 
 Layout of osc_core
 ------------------

@@ -128,11 +128,13 @@ if t_ready < @last_ready@
   stop when time > $&t_end
   resume
 
-  * Ramp time from 0 V to VREF, from its slope between 10 and 90 %
+  * Ramp time from 0 V to VREF, from its slope between 10 and 90 %. The
+  * window can open in the middle of a ramp, so the 90 % crossing is taken
+  * after the 10 % one.
   let ramp_low = vref_level * 0.1
   let ramp_high = vref_level * 0.9
   meas tran t_low when v(xdut.ramp1)=$&ramp_low rise=1 td=$&t_window
-  meas tran t_high when v(xdut.ramp1)=$&ramp_high rise=1 td=$&t_window
+  meas tran t_high when v(xdut.ramp1)=$&ramp_high rise=1 td=$&t_low
   let ramp_ns = (t_high - t_low) / 0.8 * 1e9
   echo ramp_ns = $&ramp_ns
 end
