@@ -203,6 +203,12 @@ Trim search in three runs
    the old search gave code 28, 10.0251 MHz and 1.628 % (old circuit). The 1.45 % follows the
    trim resistor and must change with it.
 
+   In the clean-clone CI run of commit 09d58f1 the trim bench failed at ff_hot with a ramp
+   share of -1.6. The window opened in the middle of a ramp, so the 90 % crossing was found
+   on that ramp and the 10 % crossing on the next. The 90 % crossing is now taken after the
+   10 % one. The bench then picked code 4 at ff_hot (10.058 MHz, 1.23 % step; ``signoff
+   sim signoff/wake_osc.toml trim --corner ff_hot``, extracted core).
+
 Events of the wake benches
    The wake benches time each event from the macro's own edges. A bench-side stimulus module
    (benches/wake_stimulus.sv) runs in the same Icarus process as the sequencer, because
@@ -583,6 +589,19 @@ Bond wire inductance and the solver
    the same pd bench at ff_hot on commit 970251a, before the change (``signoff sim
    signoff/wake_osc.toml pd --corner ff_hot``, extracted core). Each dummy is an off PMOS
    from VDD to TAIL or TAILS beside the PD switch. The limit is 500 nA.
+
+   After the repairs of the drawn core's review (wider mirror, PD resets, new windows), the
+   clean-clone CI run of commit 09d58f1 stopped once with the same fault: mc sample 18 at
+   1.002 us, at VDD. Its deck was rerun alone with ngspice. It stopped at the same time
+   point as it is, and with ``maxord=2``. It finished with ``cshunt=1e-15``, with
+   ``reltol=5e-5`` and with ``gmin=1e-13`` (the default is 1e-12). gmin is taken, because
+   at 1e-13 S across each junction it moves no node by a measurable amount, while 1 fF more
+   on every node would load the comparator's internal nodes. One deck that finishes proves
+   little, so the setting stands on the whole CI run that followed, of commit 3cce4f4, in
+   which every run finished (README). Against the run of 09d58f1 on the same circuit, the osc
+   bench moved by at most 0.001 % and 0.0003 points of duty cycle at the three corners, and
+   the fifteen drift points by at most 0.005 % (9.58145 against 9.58188 MHz at tt, 105 C,
+   1.08 V), within the 0.02 % allowed for a solver change.
 
 Dummy tie loop
    The loop that ties the named dummies' outer stripes to the ring walks the two row ends
