@@ -8,8 +8,8 @@ wake_osc wake-up with the sequencer: PD release to CLK_VALID, first valid period
 
 * Sequencer and stimulus in one Icarus run. The stimulus releases PD at 200 ns,
 * gives a 20 ns PD pulse seven periods after CLK_VALID and removes VREF two
-* periods after CLK_VALID returns. Bridges as in the sequencer's own wrapper,
-* on the macro's supply.
+* periods after CLK_VALID returns. The bridges switch at VDD/2 and sit on the
+* macro's supply.
 ainputs [%vd(clk_out 0) %vd(bias_ready 0) %vd(pd 0)] [clk_d ready_d pd_d] bench_in
 .model bench_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 abench [clk_d ready_d pd_d] [valid_d pd_n_d vref_on_d] bench_rtl

@@ -94,6 +94,8 @@ list, the weak-reset fault caught). Its longest bench run was the drift bench at
 time-out (trim 4.6 of 20 minutes, wake 3.3 of 13, startup 2.2 of 5, wake_mid 2.0 of 8, osc
 1.6 of 6, one mc sample 1.2 of 5). On 2 cores the same work should take under an hour,
 because each run costs less CPU time with fewer runs beside it; that estimate was not run.
+After that run only documents, the reason text of one pending row and one comment of the
+wake deck changed.
 
 ![osc_core layout](doc/osc_core_layout.png)
 
