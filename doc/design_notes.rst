@@ -308,7 +308,7 @@ Detectors kept their state through a short PD pulse
    pulse the kick stayed disarmed and ready_det still held its running level. A 0.5 um
    PMOS on pd_b from VDD to each node (MRR, MRDR) now resets it within the pulse. The
    detectors' pull-down paths are open in power-down, so this adds no static current
-   (434.4 nA at ff_hot, ``pd`` bench). The same deck then gives CLK_VALID 1.80 us after the
+   (434.4 nA at ff_hot, unchanged, ``pd`` bench with the old mirror, extracted core). The same deck then gives CLK_VALID 1.80 us after the
    pulse, one BIAS_READY rise and the resistor top at 78 % of VREF (scratch copy of the
    ``wake_mid`` deck with a 100 ns pulse, old mirror). The shortest PD pulse is 20 ns. The
    other state nodes (released, release_ref, ready_hold, kick_gate, boost and the sense
@@ -334,8 +334,10 @@ Headroom at the slow, hot, low-supply crossing (third attempt at the loop gain)
 Phase margin with the wider source
    With the wider mirror and 6 pF at VP the margin at ff, 1.32 V, -40 C fell to 59.7 degrees
    at code 0. The VP capacitor is now 66 um x 66 um (6.5 pF), which gives 60.7 degrees
-   there and 64.3 to 68.6 degrees at the three corners. 7.35 pF gave 62.1 degrees but slowed
-   the kick so much that BIAS_READY came 614 ns after release at ss, 1.08 V, 105 C.
+   there and 64.3 to 68.6 degrees at the three corners (``vi_loop`` bench, extracted core,
+   the last three also in the clean-clone CI run of 3cce4f4). 7.35 pF gave 62.1 degrees but
+   slowed the kick so much that BIAS_READY came 614 ns after release at ss, 1.08 V, 105 C
+   (scratch runs of the ``vi_loop`` and ``startup`` benches).
 
 Kick overshoot with VREF at 0 V
    With the wider source, BIAS_READY rose with VREF at 0 V at ff_hot (``startup`` bench,
