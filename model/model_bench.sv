@@ -102,7 +102,7 @@ module model_bench;
     for (int c = 0; c < 32; c++) begin
       code = c;
       measure(freq_mhz, duty_pct);
-      $display("table %0d %.6f %.4f", c, freq_mhz, duty_pct);
+      $display("table %0d %.9f %.6f", c, freq_mhz, duty_pct);
       if (best_code < 0 || (freq_mhz > TARGET_MHZ ? freq_mhz - TARGET_MHZ : TARGET_MHZ - freq_mhz) < best_error) begin
         best_code = c;
         best_error = freq_mhz > TARGET_MHZ ? freq_mhz - TARGET_MHZ : TARGET_MHZ - freq_mhz;
@@ -110,7 +110,7 @@ module model_bench;
     end
     code = best_code;
     measure(trimmed_mhz, duty_pct);
-    $display("pick %0d %.6f", best_code, trimmed_mhz);
+    $display("pick %0d %.9f", best_code, trimmed_mhz);
 
     // Trimmed code across temperature
     worst_deviation = 0.0;
@@ -118,11 +118,11 @@ module model_bench;
       temp_c = t;
       measure(freq_mhz, duty_pct);
       deviation = 100.0 * (freq_mhz / trimmed_mhz - 1.0);
-      $display("temperature %.1f %.6f %.4f", t, freq_mhz, deviation);
+      $display("temperature %.1f %.9f %.6f", t, freq_mhz, deviation);
       if ((deviation < 0.0 ? -deviation : deviation) > worst_deviation)
         worst_deviation = deviation < 0.0 ? -deviation : deviation;
     end
-    $display("temperature_deviation %.6f", worst_deviation);
+    $display("temperature_deviation %.9f", worst_deviation);
 
     // Mismatch population at code 16 and the trim temperature
     if (SAMPLES > 0) begin
@@ -149,7 +149,9 @@ module model_bench;
         if (duty_pct > duty_high) duty_high = duty_pct;
       end
       mean = sum / SAMPLES;
-      sigma = $sqrt((sum_squares - SAMPLES * mean * mean) / (SAMPLES - 1));
+      // rounding can leave a zero spread slightly negative
+      sigma = (sum_squares - SAMPLES * mean * mean) / (SAMPLES - 1);
+      sigma = sigma > 0.0 ? $sqrt(sigma) : 0.0;
       $display("population %0d %.6f %.8f %.4f %.4f", SAMPLES, mean, sigma / mean, duty_low, duty_high);
     end
 

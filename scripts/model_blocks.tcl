@@ -98,17 +98,19 @@ proc model_blocks::deck {root template fields} {
     return $text
 }
 
-# Run a deck in the folder and return its log. ngspice often exits 0 after
-# an error, so the log is read too.
+# Run a deck in the folder and return its output. Messages go to a file of
+# their own, because ngspice's notes on stderr can split an output line.
+# ngspice often exits 0 after an error, so both files are read.
 proc model_blocks::simulate {folder name text} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
+    set messages [file join $folder $name.err]
     write_text $deck $text
 
     set here [pwd]
     cd $folder
     try {
-        exec ngspice -b $deck >& $log
+        exec ngspice -b $deck > $log 2> $messages
     } trap CHILDSTATUS {- options} {
         error "ngspice exited with [lindex [dict get $options -errorcode] 2] on $name, see $log"
     } finally {
@@ -116,9 +118,9 @@ proc model_blocks::simulate {folder name text} {
     }
 
     set text [read_text $log]
-    foreach line [split $text "\n"] {
+    foreach line [split "$text\n[read_text $messages]" "\n"] {
         if {[regexp -nocase {^\s*(error\M|fatal\M)|simulation\(s\) aborted|timestep too small} $line]} {
-            error "ngspice failed on $name: [string trim $line] (see $log)"
+            error "ngspice failed on $name: [string trim $line] (see $log and $messages)"
         }
     }
     return $text

@@ -44,7 +44,7 @@ proc model_run::parse {text samples} {
     set done 0
     foreach line [split $text "\n"] {
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
+        if {[llength $words] == 0 || [string match "#*" [lindex $words 0]]} {
             continue
         }
         switch -- [lindex $words 0] {

@@ -1,9 +1,10 @@
-# Tests of the clock measurement, osc_post and the trim search logic
+# Tests of the clock measurement, osc_post, drift_post and the model scripts
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source scripts/clock_measure.tcl
-source scripts/trim_search.tcl
+source scripts/model_blocks.tcl
+source scripts/model_run.tcl
 
 set cases tests/cases
 set vdd 1.2
@@ -228,154 +229,7 @@ expect_post_failure post_old_window {unknown argument -from|missing} $cases \
     {-file settled.txt -signal v(clk_out) -from 1.8e-6 -to 3.0e-6}
 expect_post_failure post_bad_argument {unknown argument} $cases [list -file settled.txt -signal v(clk_out) -window 1 {*}$settle]
 
-# Trim search on tables of frequency against code. Each run counts the
-# codes it simulates: at most three, and none twice.
-proc table_frequency {table code} {
-    global simulated
-    lappend simulated $code
-    return [dict get $table $code]
-}
-
-# f(code) = f16 / (0.7825 + (31 - code) * 0.0145), as the trim resistor gives
-proc trim_table {f16} {
-    set table [dict create]
-    for {set code 0} {$code <= 31} {incr code} {
-        dict set table $code [expr {$f16 / (0.7825 + (31 - $code) * 0.0145)}]
-    }
-    return $table
-}
-
-proc expect_search {name table expected_code expected_neighbour} {
-    global simulated
-    set simulated {}
-    set result [trim_search::search [list table_frequency $table] 10.0 31]
-    set code [dict get $result code]
-    set neighbour [dict get $result neighbour]
-    set picked [dict get $table $code]
-    set step [expr {100.0 * abs([dict get $table $neighbour] - $picked) / $picked}]
-    set ok [expr {$code == $expected_code && $neighbour == $expected_neighbour \
-        && [near [dict get $result freq_mhz] $picked 1e-9] && [near [dict get $result step_pct] $step 1e-9] \
-        && [llength [lsort -unique $simulated]] == [llength $simulated] && [llength $simulated] <= 3}]
-    report $name $ok "code $code, neighbour $neighbour, step [dict get $result step_pct], simulated $simulated"
-}
-
-# 9.6 MHz at 16: codes 18 and 19 give 9.887 and 10.037 MHz
-expect_search search_above [trim_table 9.6] 19 18
-# 12 MHz at 16: codes 2 and 3 give 9.975 and 10.097 MHz
-expect_search search_below [trim_table 12.0] 2 3
-# Out of range at either end: the step is taken to the inner neighbour
-expect_search search_top_end [trim_table 7.0] 31 30
-expect_search search_bottom_end [trim_table 14.0] 0 1
-
-# Exactly on the target at code 16
-expect_search search_exact [trim_table 10.0] 16 15
-
-# Code nearest the target by looking at every code, and the code next to
-# it towards the target
-proc nearest {table target} {
-    set best 0
-    dict for {code frequency} $table {
-        if {abs($frequency - $target) < abs([dict get $table $best] - $target)} {
-            set best $code
-        }
-    }
-    set neighbour [expr {[dict get $table $best] < $target ? $best + 1 : $best - 1}]
-    if {$neighbour < 0 || $neighbour > 31} {
-        set neighbour [expr {2 * $best - $neighbour}]
-    }
-    return [list $best $neighbour]
-}
-
-# Period against code with the ramp share of the nominal run, a bend and a
-# slope off the first guess by 5 %: f16 from 8.0 to 12.4 MHz. Codes 16, 1
-# and 2 with 16 at 11.886 MHz and a slope 8 % off are the ff_hot runs that
-# missed code 3 before the first guess took the delays in.
-proc bent_table {f16 slope bend} {
-    set table [dict create]
-    for {set code 0} {$code <= 31} {incr code} {
-        set offset [expr {16 - $code}]
-        dict set table $code [expr {$f16 / (1.0 + $slope * $offset + $bend * $offset * $offset)}]
-    }
-    return $table
-}
-
-proc shared_frequency {table share code} {
-    global simulated
-    lappend simulated $code
-    return [list [dict get $table $code] $share]
-}
-
-proc expect_shared_search {name table share} {
-    global simulated
-    set simulated {}
-    lassign [nearest $table 10.0] expected_code expected_neighbour
-    if {[catch {trim_search::search [list shared_frequency $table $share] 10.0 31} result]} {
-        report $name 0 "failed: $result"
-        return
-    }
-    set code [dict get $result code]
-    set picked [dict get $table $code]
-    set step [expr {100.0 * abs([dict get $table [dict get $result neighbour]] - $picked) / $picked}]
-    set ok [expr {$code == $expected_code && abs([dict get $result neighbour] - $code) == 1 \
-        && [near [dict get $result step_pct] $step 1e-9] && [llength [lsort -unique $simulated]] == [llength $simulated] \
-        && [llength $simulated] <= 3}]
-    report $name $ok "code $code (nearest $expected_code), simulated $simulated"
-}
-
-foreach {f16 share error bend} {
-    8.05 0.85 1.05 0.00002  8.43 0.90 0.95 -0.00002  9.9 1.0 1.0 0.0  11.89 0.95 1.05 0.00002
-    12.4 0.95 0.95 -0.00002  10.62 0.80 1.0 0.00001  9.37 0.9 1.05 0.0
-} {
-    set table [bent_table $f16 [expr {0.0145 * 1.08 * $share * $error}] $bend]
-    expect_shared_search [format "search_share_%.2f_%.2f" $f16 $share] $table $share
-}
-# ff_hot: 11.8860 MHz at 16, ramp share 0.896, 9.8198 MHz at 1 and 9.9342 MHz at 2
-set table [dict create]
-for {set code 0} {$code <= 31} {incr code} {
-    dict set table $code [expr {1e3 / (84.133 + 1.1773 * (16 - $code))}]
-}
-expect_shared_search search_ff_hot $table 0.896
-
-set simulated {}
-expect_error search_bad_share {ramp share} {trim_search::search [list shared_frequency [trim_table 9.6] 1.3] 10.0 31}
-
-# The pick from the codes run. Codes 22 and 23 are 0.1 MHz apart.
-proc expect_decide {name known expected_code expected_neighbour} {
-    set result [trim_search::decide $known 10.0 31]
-    if {[dict size $result] == 0} {
-        report $name [expr {$expected_code eq ""}] "no pick"
-        return
-    }
-    report $name [expr {[dict get $result code] == $expected_code && [dict get $result neighbour] == $expected_neighbour}] \
-        "code [dict get $result code], neighbour [dict get $result neighbour]"
-}
-expect_decide decide_bracket_upper {16 9.0 22 9.93 23 10.03} 23 22
-expect_decide decide_bracket_lower {16 9.0 22 9.96 23 10.06} 22 23
-expect_decide decide_just_above {16 9.0 22 9.87 23 9.97} 23 22
-expect_decide decide_just_below {16 9.0 22 10.03 23 10.13} 22 23
-expect_decide decide_above_by_more {16 9.0 22 9.85 23 9.95} "" ""
-expect_decide decide_below_by_more {16 9.0 22 10.05 23 10.15} "" ""
-expect_decide decide_no_pair {16 9.0 22 9.93 24 10.13} "" ""
-expect_decide decide_above_last {16 9.0 30 9.78 31 9.9} 31 30
-expect_decide decide_below_first {16 11.0 0 10.1 1 10.25} 0 1
-
-# Frequency that barely moves from code 16 to 24, then jumps: the line
-# through the runs sends the last run next to the second, far below the
-# target, and the search must fail
-set table [dict create]
-for {set code 0} {$code <= 31} {incr code} {
-    dict set table $code [expr {$code <= 24 ? 9.0 + 0.01 * ($code - 16) : 10.5 + 0.1 * ($code - 25)}]
-}
-set simulated {}
-expect_error search_outside {outside the codes run} {trim_search::search [list table_frequency $table] 10.0 31}
-report search_outside_runs [expr {[llength $simulated] <= 3}] "simulated $simulated"
-
-set table [dict create]
-for {set code 0} {$code <= 31} {incr code} {
-    dict set table $code [expr {12.0 - 0.1 * $code}]
-}
-set simulated {}
-expect_error search_falling {does not rise} {trim_search::search [list table_frequency $table] 10.0 31}
+source [file join $root tests model.tcl]
 
 # Drift: the largest deviation keeps its sign, whichever side and order it comes in
 source [file join $root scripts drift_post.tcl]
