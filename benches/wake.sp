@@ -202,6 +202,11 @@ end
 
 let loss_at_us = t_vref_lost * 1e6
 echo loss_at_us = $&loss_at_us
+
+* Waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wake_wave.txt v(pd) v(bias_ready) v(clk_out) v(clk_valid)
 rusage time
 .endc
 
