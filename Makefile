@@ -70,3 +70,26 @@ layout-png: doc/osc_core_layout.png
 
 doc/osc_core_layout.png: scripts/layout_png.py build/layout/osc_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/osc_core.gds $@
+
+# Datasheet: plots and the results table from one sign-off run folder.
+# COMMIT names the commit that the run was made from. The wake plot can
+# come from another run folder (WAKE_RUN, WAKE_COMMIT).
+RUN         ?= build/signoff/wake_osc
+WAKE_RUN    ?= $(RUN)
+WAKE_COMMIT ?= $(COMMIT)
+VENV        := build/venv
+
+.PHONY: plots datasheet
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install matplotlib numpy
+
+plots: $(VENV)/bin/python
+	@test -n "$(COMMIT)" || { echo "make plots needs COMMIT, the commit of $(RUN)"; exit 1; }
+	$(VENV)/bin/python scripts/datasheet_plots.py --run $(RUN) --commit $(COMMIT) \
+	  --wake-run $(WAKE_RUN) --wake-commit $(WAKE_COMMIT) --out doc
+
+datasheet: plots
+	tclsh scripts/datasheet_table.tcl -run $(RUN) -commit $(COMMIT) \
+	  -output doc/datasheet_results.rst -open doc/datasheet_open.rst
