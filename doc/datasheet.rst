@@ -3,8 +3,8 @@ wake_osc datasheet
 
 wake_osc is a 10 MHz relaxation oscillator, delivered as a hard macro on IHP SG13G2 with
 sg13_lv devices. It runs from 1.08 to 1.32 V over -40 to 105 C and clocks the housekeeping
-logic of a transceiver. In power-down it draws only leakage, and after PD is released it
-comes back to a known frequency and raises CLK_VALID within 2 us.
+logic of a transceiver. In power-down its analog blocks carry no bias current, only leakage,
+and after PD is released it comes back to a known frequency and raises CLK_VALID within 2 us.
 
 Operation
 ---------
@@ -32,8 +32,9 @@ A start-up block kicks the V-to-I loop out of its zero-current state after PD is
 and asserts BIAS_READY once the loop carries its current. Until then the latch is held with
 CLK_OUT low, and the first CLK_OUT rise comes about half a period after BIAS_READY. A
 SystemVerilog sequencer passes BIAS_READY through two synchroniser flops clocked by CLK_OUT,
-counts 8 more rising edges and asserts CLK_VALID. PD or a low BIAS_READY clears it at once,
-so the loss of VREF while running also drops CLK_VALID.
+counts 8 more rising edges and asserts CLK_VALID. PD or a low BIAS_READY clears it at once.
+If VREF is lost while running, the loop loses its current, BIAS_READY falls and CLK_VALID
+goes low with it.
 
 The frequency is set with the 5-bit TRIM code, which shorts binary-weighted sections of the
 resistor. Code 16 is nominal and a higher code is faster. Near the codes that bring each
@@ -131,7 +132,8 @@ with its capacitance, inside the rest of the macro, whose cells are run as schem
 comparator's own figures come from its schematic alone, because the comparator sits inside
 the drawn core. Rows from the model bench come from the real-number model, and the model's
 agreement row compares the model with the extracted core. A "not measured" row has no figure
-in this run.
+in this run. The table, the plots and the open items are written from one sign-off run
+folder by ``make datasheet RUN=build/signoff/wake_osc COMMIT=<commit of the run>``.
 
 .. include:: datasheet_results.rst
 
@@ -150,6 +152,3 @@ Open items
 ----------
 
 .. include:: datasheet_open.rst
-
-The table and the plots are refreshed from a sign-off run with one command, for example
-``make datasheet RUN=build/signoff/wake_osc COMMIT=3cce4f4``.

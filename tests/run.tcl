@@ -423,6 +423,21 @@ expect_sheet_row $lines vi_phase_margin {figure "64 deg" where ss_cold limit "at
 expect_sheet_row $lines comparator_offset {figure "1.300 mV" where "tt, sigma of 30 samples" source schematic status missed}
 expect_sheet_row $lines trim_code_margin {figure 28 where ss_cold limit "2 to 29" source "extracted core"}
 
+foreach {name row expected} {
+    limit_band {min 9.5 max 10.5 unit MHz} {9.5 to 10.5 MHz}
+    limit_exact {min 1 max 1} {exactly 1}
+    limit_max {max 4.0 unit %} {at most 4 %}
+    limit_min {min -1.5 unit mV} {at least -1.5 mV}
+    limit_none {unit nW} none
+} {
+    set limit [datasheet_table::limit_text $row]
+    report $name [expr {$limit eq $expected}] "'$limit'"
+}
+foreach {value expected} {9.93044 9.930 0.0052841 0.005284 -1.97403 -1.974 28.0 28 440.562 440.6 0.0 0} {
+    set text [datasheet_table::number $value]
+    report number_$value [expr {$text eq $expected}] "'$text', expected '$expected'"
+}
+
 # Worst of unequal values in both orders: past a maximum, under a minimum,
 # and nearest to either limit or furthest past it
 foreach {name row points expected} {
