@@ -508,6 +508,77 @@ Wiring slowed the comparator
    113.81 ns against 110.57 ns for the schematic (+2.9 %), with A and B at 1.56 fF, R1 and R2
    at 3.2 fF, D1 and D2 at 19.6 fF and the total wiring down from 528 to 368 fF.
 
+Model
+-----
+
+The model (model/wake_osc_model.sv) gives each half period as the ramp time at the leg current
+that the V-to-I converter sets for the code, plus the comparator, latch and reset delay. Its
+parameters come from block runs that the trim and model benches make at their own corner
+(scripts/model_blocks.tcl): the trim table from the resistor alone, the leg ratios, resistor top
+and loop gain from the converter's operating point with the legs held at VREF/2, and the
+effective C and delay of each ramp from the core at the leg currents of codes 0, 16 and 31
+(benches/model/core_fit.sp). The core runs keep the real mirror, its 6.5 pF and bias_start, so
+that the comparators get the tail current of each code, and an ammeter between each leg and its
+ramp gives the current that the effective C is taken against. C rises with current (1.709,
+1.726 and 1.744 pF at tt) and the delay falls with slope (5.39, 4.86 and 4.32 ns), each fitted
+as a quadratic in the log of current or slope.
+
+Agreement
+   The trim bench's model error is +0.247 % at tt (code 17), +0.233 % at ss_cold (code 28)
+   and +0.258 % at ff_hot (code 3) (``signoff sim signoff/wake_osc.toml trim`` at each
+   corner, extracted core). The model is fast at every corner, so it picks code 3 at ff_hot
+   where the transistors would be 0.007 MHz nearer at code 4.
+
+Term the model lacks: leg current during the ramp
+   A scratch copy of the trim deck at code 17, tt, with ammeters between the converter's
+   legs and the core, gave the macro's own terms over three periods of the window. Its
+   effective C (1.7267 pF) and delay (4.821 ns) match the model's 1.7269 pF and 4.820 ns,
+   but the leg current over the middle of each ramp is 11.555 uA against the model's
+   11.588 uA, 0.29 % low, while the mean resistor top is 299.868 mV against the operating
+   point's 299.812 mV. The model takes the leg current as the DC mirror ratio times the
+   resistor current. In the running macro every leg switch disturbs VP, and the OTA, whose
+   loop crosses over near 1 to 2 MHz, holds only the mean of the source current, so the
+   steady part of each ramp runs about 0.3 % below the DC copy. This is the whole model error.
+
+Other terms the model lacks
+   It has no supply term, because the block runs are made at the corner's supply alone. Its
+   mismatch population draws the two leg ratios independently, while the legs share their
+   source device in the circuit. The population's 3-sigma spread at code 16 is 1.32 % (2000
+   draws from sigmas of 30 seeded block runs, model bench at tt) against 3 x 0.399 % = 1.20 %
+   from the transistors' 30 samples (mc bench, CI run of 3cce4f4).
+
+Vectors named like nodes
+   The first core run took its ramp time into a vector named ramp1. ngspice keeps node
+   voltages as vectors of the node's name, so v(ramp1) then read that number, and every later
+   crossing failed. Vectors in the block decks take other names (length1).
+
+Output lines split by notes
+   ngspice writes its notes (gmin stepping) to stderr, and with both streams in one log a
+   note landed in the middle of "r_trim_27 = ..." at 105 C. Each block run writes stdout and
+   stderr to files of their own, and both are searched for errors.
+
+Icarus 13 limits
+   A ``case`` on a string and a typed string parameter passed on by name to an inner instance
+   both fail in Icarus 13 (wrong comparisons at run time, and "Unable to bind variable"). The
+   parameter reader uses ``if`` chains and untyped parameters.
+
+Trimmed temperature
+   After one trim at 27 C the model moves by 2.25 % at tt, 2.47 % at ss and 2.64 % at ff
+   over -40 to 105 C (model bench, ``signoff sim`` at each corner), against the stretch
+   row's 1.5 %. The frequency falls steadily with temperature, about -340 ppm/K, the same
+   coefficient as in the drift breakdown above.
+
+Period jitter
+   The jitter bench estimates 51.2 ps rms at tt, 56.9 ps at ss_cold and 46.9 ps at ff_hot
+   (``signoff sim signoff/wake_osc.toml jitter``, extracted core), against the stretch row's
+   30 ps. At tt the two ramps are 71 % of the period variance, the two comparators 27 % and
+   VREF 2 %. Within a ramp, the leg mirror device (40 um x 7 um in moderate inversion) gives
+   56 % of the current noise, the source device copied through the loop 12 %, the leg's PD
+   switch 7 %, the OTA's input pair about 8 % and the trim resistor about 3 % (scratch
+   breakdown by device). For white channel noise at a fixed ramp time the timing variance
+   goes as gm/Id over the current, so a larger overdrive in the legs and the source, or more
+   current with more capacitance, would lower it. The circuit was left as it is.
+
 Sequencer and measurement
 -------------------------
 

@@ -121,9 +121,12 @@ is now in the design (or the reason for none) and the bench or run that covers i
      - A model with C from one bias and the comparator delay from one slope gave 10.41 MHz
        where the transistors gave 10.005 MHz.
      - breaks model agreement
-     - C and the delay are to be fitted together from the core bench on the extracted core.
-     - not covered yet: the model is not built (``model_agreement`` and ``model`` in the
-       pending list)
+     - C and the delay are fitted together from core runs on the extracted core at the leg
+       currents of codes 0, 16 and 31, with the real mirror and bias and an ammeter in each
+       leg (benches/model/core_fit.sp).
+     - ``trim`` bench, which runs those blocks at its corner and holds the model against the
+       transistors (``model_agreement``, 0.23 to 0.26 %), and the ``model`` bench, which
+       prints each fitted term
    * - R3-3
      - A 3 ns comparator at the same offset needs about 85 uA, which uses up the running
        current, and widening its PD switch with it breaks the power-down current.
