@@ -70,3 +70,12 @@ layout-png: doc/osc_core_layout.png
 
 doc/osc_core_layout.png: scripts/layout_png.py build/layout/osc_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/osc_core.gds $@
+
+# Sequencer: its bench in Icarus around the model, and the stock flow
+.PHONY: sequencer-tb flow
+
+sequencer-tb:
+	tclsh scripts/sequencer_tb.tcl
+
+flow:
+	tclsh scripts/flow.tcl
