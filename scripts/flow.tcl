@@ -13,6 +13,14 @@ if {![info exists env(FLOW_HOME)] || ![file isdirectory $env(FLOW_HOME)]} {
     exit 1
 }
 set flow_home $env(FLOW_HOME)
+
+# signoff's helper that sets port budgets against the tree's mean arrival
+if {[catch {exec readlink -f [auto_execok signoff]} signoff_bin]
+        || ![file isfile [set helper [file join [file dirname [file dirname $signoff_bin]] sdc.tcl]]]} {
+    puts stderr "flow: signoff's sdc.tcl not found"
+    exit 1
+}
+
 set platform $flow_home/platforms/ihp-sg13g2
 set slow_lib $platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 set fast_lib $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
@@ -41,7 +49,8 @@ proc read_text {path} {
 # CLK_OUT runs at 10 MHz after trim, but at the fast crossing (ff, 1.32 V,
 # -40 C) code 16 gives about 12.4 MHz and code 31 about a quarter more. We
 # time at 50 ns (20 MHz), which covers any code at any corner with margin.
-write_file $work/constraint.sdc {current_design wake_sequencer
+write_file $work/constraint.sdc [string map [list @HELPER@ $helper] {current_design wake_sequencer
+source @HELPER@
 
 set clk_period 50.0
 create_clock -name clk -period $clk_period [get_ports clk]
@@ -61,14 +70,23 @@ set_max_transition 1.0 [current_design]
 # must reach every flop well inside the shortest PD pulse (20 ns), and its
 # release by BIAS_READY comes half a period ahead of the first CLK_OUT edge,
 # so both are bounded at 10 ns and get no hold or removal check.
+set outside [at_mean_arrival clk]
 set asynchronous [get_ports {pd bias_ready}]
-set_input_delay 0.0 -clock clk $asynchronous
+set_input_delay {*}$outside 0.0 $asynchronous
 set_max_delay 10.0 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 
 # CLK_VALID is read by logic on CLK_OUT beside the macro
-set_output_delay -max [expr {0.3 * $clk_period}] -clock clk [get_ports clk_valid]
-set_output_delay -min 0.0 -clock clk [get_ports clk_valid]
+set_output_delay {*}$outside -max [expr {0.3 * $clk_period}] [get_ports clk_valid]
+set_output_delay {*}$outside -min 0.0 [get_ports clk_valid]
+}]
+
+# After the tree: port budgets against its mean arrival, then timing repair
+write_file $work/post_cts.tcl {set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
 }
 
 # Routing tracks on the cells' own grid
@@ -102,6 +120,9 @@ export SLOW_LIB_FILES = $slow_lib
 export FAST_LIB_FILES = $fast_lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $work/post_cts.tcl
+export SEQUENCER_SDC = $work/constraint.sdc
 
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 20.16 20.16 79.68 79.38
@@ -181,6 +202,7 @@ read_liberty -corner fast $fast_lib
 read_db $results/6_final.odb
 read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
+set ::clock_tree_built 1
 read_sdc $work/constraint.sdc
 set_propagated_clock \[all_clocks\]
 puts \"check_setup begins\"
