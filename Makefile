@@ -93,3 +93,12 @@ plots: $(VENV)/bin/python
 datasheet: plots
 	tclsh scripts/datasheet_table.tcl -run $(RUN) -commit $(COMMIT) \
 	  -output doc/datasheet_results.rst -open doc/datasheet_open.rst
+
+# Sequencer: its bench in Icarus around the model, and the stock flow
+.PHONY: sequencer-tb flow
+
+sequencer-tb:
+	tclsh scripts/sequencer_tb.tcl
+
+flow:
+	tclsh scripts/flow.tcl
