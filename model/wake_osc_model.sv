@@ -64,9 +64,11 @@ module wake_osc_model (
   // Latch and ramps
   assign running = bias_ready && !pd;
 
+  // The half periods are not numbers until the parameters are loaded, and
+  // zero delays would hang the simulation at time 0
   always begin : oscillate
     clk_out = 1'b0;
-    wait (running === 1'b1);
+    wait (running === 1'b1 && half_period1 > 0.0 && half_period2 > 0.0);
     forever begin
       #(half_period1 * 1.0e9) clk_out = 1'b1;
       #(half_period2 * 1.0e9) clk_out = 1'b0;
