@@ -586,6 +586,28 @@ Period jitter
 Sequencer and measurement
 -------------------------
 
+Sequencer bench hung on a bad parameter file
+   The model's clock started at time 0 with zero half periods when its inputs let it run
+   before the parameter file was read, so a file that the reader stopped with ``$fatal``
+   left vvp looping at time 0. The bench holds PD and BIAS_READY unknown for the first
+   1 ns, and the model waits until both half periods are positive.
+
+Power grid on a small core
+   A 30 um core stopped the platform's power grid with PDN-0185, because its TopMetal1
+   stripes did not fit. The flow uses a 100 um die with a core of about 60 um, which the 16
+   cells and the clock tree buffers fill to about 13 %.
+
+Hold after the clock tree
+   Once the tree was built, ``ready_sync[1]/D`` missed its hold margin (0.075 ns against
+   0.1 ns). The repair step after the tree adds one hold buffer there.
+
+Density rules on the sequencer block
+   The kit's maximal KLayout deck on the routed 100 um block reported 15 violations, every
+   one a whole-chip density or 800 um window coverage rule (Activ, GatPoly, Metal1 to
+   Metal5, TopMetal1 and 2). These rules hold for the chip after its fill, and the stock flow
+   has no Activ or GatPoly fill, so the flow script runs the deck with
+   ``densityRules=false``. Every other rule is clean (``flow`` bench, 0 violations).
+
 d_cosim inputs
    An adc_bridge with a window between its low and high thresholds passes x to Icarus during
    a clock edge, and 0 to x to 1 counts as two posedges. The bridges use one threshold at

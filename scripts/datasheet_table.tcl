@@ -326,8 +326,14 @@ proc datasheet_table::limit_text {row} {
 proc datasheet_table::source {row} {
     variable sources
     set figure [dict get $row figure]
-    if {$figure eq "trim.model_error_pct"} {
-        return "model against extracted core"
+    # The trim bench's code and step come from the model's trim table
+    switch -- $figure {
+        trim.model_error_pct {
+            return "model against extracted core"
+        }
+        trim.code - trim.step_pct {
+            return model
+        }
     }
     set bench [lindex [split $figure .] 0]
     if {![dict exists $sources $bench]} {

@@ -275,7 +275,7 @@ expect_sheet_row $lines freq_drift {figure "3.400 %" where ss_cold limit "at mos
 expect_sheet_row $lines sequencer_leakage {figure "" limit none status "not measured (stretch)"}
 expect_sheet_row $lines vi_phase_margin {figure "64 deg" where ss_cold limit "at least 60 deg"}
 expect_sheet_row $lines comparator_offset {figure "1.300 mV" where "tt, sigma of 30 samples" source schematic status missed}
-expect_sheet_row $lines trim_code_margin {figure 28 where ss_cold limit "2 to 29" source "extracted core"}
+expect_sheet_row $lines trim_code_margin {figure 28 where ss_cold limit "2 to 29" source model}
 
 foreach {name row expected} {
     limit_band {min 9.5 max 10.5 unit MHz} {9.5 to 10.5 MHz}
