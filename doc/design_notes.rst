@@ -368,6 +368,16 @@ Trim centre
    margin of 0.75 % and 1.6 % to the row's ends. Centring both margins would put code 16 near
    9.855 MHz, but that moves ss_cold's pick to code 29, the edge of trim_code_margin.
 
+   Both DR-8 rows cannot hold at the two crossings with a linear trim. The period is
+   2 C R + 2 t_d, so one code changes the period by 2 C R_u, and the step at code 29 is
+   2 C R_u / T29. Codes 2 to 29 then span T2 / T29 = 1 + 27 x (step at 29) in frequency,
+   at most 1 + 27 x 0.017 = 1.459 with trim_step's 1.7 %, while the crossings need 1.543
+   (1.54 from the model's code 16 at both, 8.03 and 12.37 MHz, in the trim runs at the
+   crossings). The three recorded tries are the rhigh share sized for the trim (R3-1), the
+   centre moved down (R4-6, above) and the unit kept at 1.45 % so that trim_step holds at
+   every corner. freq_trimmed, the specification's row, holds at both crossings, with codes
+   31 and 0.
+
 Crossings
 ---------
 
