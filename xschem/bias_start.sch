@@ -122,7 +122,7 @@ C {lab_pin.sym} 1260 780 0 0 {name=l74 lab=ready}
 C {lab_pin.sym} 1300 810 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1300 780 0 1 {name=l76 lab=VSS}
 T {minimum logic, small for PD leakage} 1220 830 0 0 0.15 0.15 {}
-T {Kick reference and replica copies (taper from about 7 % of the replica current)} -80 910 0 0 0.3 0.3 {}
+T {Kick reference and three replica copies} -80 910 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MKW1 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l77 lab=kick_gate}
 C {lab_pin.sym} -20 1040 0 0 {name=l78 lab=VSS}
@@ -177,24 +177,6 @@ C {lab_pin.sym} 2540 1040 0 0 {name=l110 lab=REPL}
 C {lab_pin.sym} 2580 1070 0 1 {name=l111 lab=kick_src}
 C {lab_pin.sym} 2580 1040 0 1 {name=l112 lab=VSS}
 T {unit copy of MF, identical so the ratio holds in weak inversion} 2500 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 1040 0 0 {name=MKC4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2900 1010 0 1 {name=l113 lab=kick_gate}
-C {lab_pin.sym} 2860 1040 0 0 {name=l114 lab=REPL}
-C {lab_pin.sym} 2900 1070 0 1 {name=l115 lab=kick_src}
-C {lab_pin.sym} 2900 1040 0 1 {name=l116 lab=VSS}
-T {unit copy of MF, identical so the ratio holds in weak inversion} 2820 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1040 0 0 {name=MKC5 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 1010 0 1 {name=l950 lab=kick_gate}
-C {lab_pin.sym} 3180 1040 0 0 {name=l951 lab=REPL}
-C {lab_pin.sym} 3220 1070 0 1 {name=l952 lab=kick_src}
-C {lab_pin.sym} 3220 1040 0 1 {name=l953 lab=VSS}
-T {as MKC4; the fifth and sixth copies start the taper earlier, because the 40 um source overshoots more current per mV of VP} 3140 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3520 1040 0 0 {name=MKC6 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3540 1010 0 1 {name=l954 lab=kick_gate}
-C {lab_pin.sym} 3500 1040 0 0 {name=l955 lab=REPL}
-C {lab_pin.sym} 3540 1070 0 1 {name=l956 lab=kick_src}
-C {lab_pin.sym} 3540 1040 0 1 {name=l957 lab=VSS}
-T {as MKC4} 3460 1090 0 0 0.15 0.15 {}
 T {Kick mirror: 32 times the reference surplus, limited by RK} -80 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MKD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l117 lab=kick_gate}
@@ -441,6 +423,23 @@ C {lab_pin.sym} 2220 2600 0 0 {name=l272 lab=ready_b}
 C {lab_pin.sym} 2260 2630 0 1 {name=l273 lab=VSS}
 C {lab_pin.sym} 2260 2600 0 1 {name=l274 lab=VSS}
 T {output stage} 2180 2650 0 0 0.15 0.15 {}
+T {Kick stop from the sense current} -80 2730 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=MSK l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2890 0 1 {name=l958 lab=kick_sense}
+C {lab_pin.sym} -20 2860 0 0 {name=l959 lab=sense_bias}
+C {lab_pin.sym} 20 2830 0 1 {name=l960 lab=VDD}
+C {lab_pin.sym} 20 2860 0 1 {name=l961 lab=VDD}
+T {four times MSP, so kick_sense follows the current within the kick} -60 2910 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 320 2860 0 0 {name=RKS w=0.5e-6 l=550e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 2830 0 1 {name=l962 lab=kick_sense}
+C {lab_pin.sym} 320 2890 0 1 {name=l963 lab=VSS}
+T {rppd like RS2, so the stop tracks the ready threshold over the corners} 260 2910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2860 0 0 {name=MKT l=5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2830 0 1 {name=l964 lab=kick_gate}
+C {lab_pin.sym} 620 2860 0 0 {name=l965 lab=kick_sense}
+C {lab_pin.sym} 660 2890 0 1 {name=l966 lab=kick_src}
+C {lab_pin.sym} 660 2860 0 1 {name=l967 lab=VSS}
+T {as long as MRD1 for the same threshold shift, and wide to take the whole reference current at once} 580 2910 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=PD}
