@@ -50,6 +50,24 @@ Delay set the drift (second attempt)
    input pair carries the whole tail in triode, which adds about 100 fF, so the core period
    at tt moved only from 110.38 to 110.58 ns (``core`` bench, schematic).
 
+Delay and offset together (third attempt)
+   The third attempt spent about 21 uA more a comparator (10 tail units, 34 um input halves)
+   on the schematic and gave either offset or delay, never both: 1.21 mV at 3.57 to 3.88 ns,
+   or 2.86 to 3.00 ns at 1.52 mV (comparator bench, 30 samples at tt). The candidates, their
+   figures and the scaling argument are in the record "Comparator delay and offset, third
+   attempt", and both rows stand as out of reach. Four findings on the way matter for a next try. The regenerative NMOS
+   pair is slow at ss_cold, where A and B balance near 0.30 V and its tail sits in triode
+   (0.86 to 0.92 ns to split R1 and R2 against 0.39 ns at tt), and a PMOS pair with NMOS
+   loads cut the ss_cold delay from 3.30 to 2.89 ns. Clamping A and B with NMOS diodes did
+   not help, because the second stage waits on the difference current, not on the swing.
+   Wider PMOS mirrors load A, B, E and F, and narrow long ones push M5B and M6A out of
+   saturation (gain down to 3.7 V/V at ss_cold). Adding devices moves the seeded draws from
+   one device to the next, so with nine tail units the offset from threshold spread alone
+   fell from 1.43 to 1.375 mV while the 30 samples gave 1.79 mV. A candidate should reach
+   about 1.05 mV on the threshold breakdown before it is judged on the row. The larger input
+   pair also adds about 50 fF to the ramp, the drift's largest term. Offset cancellation in
+   each ramp's reset phase is the likely way to both rows, and it is a new circuit.
+
 Input capacitance over temperature
    The ramp is not set by the timing capacitor alone. On the ``comparator`` bench (10.3 uA
    into the capacitor and reset switch, tt, 1.08 V) the slope is 6.29 mV/ns at -40 C,
@@ -295,6 +313,27 @@ Ramp start (second attempt)
    such wiring, still gave -1.73 mV. No dummies were kept. The offset is the same on every
    cycle, so it moves the frequency by about 0.5 %, which the trim takes up.
 
+Ramp start (third attempt)
+   Ammeters in series with every connection to RAMP1, in a scratch copy of the cells netlist
+   of the core bench at tt, split the -1.60 mV dip by charge up to its bottom. The leg's
+   steering PMOS M1R, whose gate is RST1 and whose drain is the ramp, gives -1.18 mV, the
+   reset switch -0.45 mV, the wiring to RAMP2 -0.08 mV and other wiring -0.02 mV, while the
+   comparator's input kicks back +0.13 mV. M1R has delivered all its charge while RST1 is
+   still above 0.1 V and it is still off, so this is gate coupling, not the leg's release.
+   The switch cannot drain it, because its time constant on 1.6 pF is far longer than the
+   0.16 ns fall of RST1. The second attempt's dummies were driven by rst1_b, which crosses
+   mid-supply just as the dip bottoms out, so most of their charge came too late. The
+   cancelling charge has to come from the other ramp's reset line, which rises about a gate
+   delay before this ramp's RST falls on the same latch edge. A 1.5 um x 0.13 um NMOS dummy on
+   each ramp, drain and source on the ramp and gate on the other RST, gave +0.025 mV (tt),
+   -0.009 mV (ss_cold) and +0.130 mV (ff_hot) on the core bench, but its drain and source sit
+   at exactly the same voltage, and with it the model's core run at ss_cold and one seeded
+   block run at tt lost their operating points (gmin and source stepping failed). Each ramp
+   now has a cap_cmim of 1.14 um x 1.14 um (about 2 fF) from the other ramp's RST in
+   pmos_mirror (C1C, C2C) instead. The ramp starts at -0.18 mV (tt), -0.003 mV (ss_cold) and
+   -0.41 mV (ff_hot) (``signoff sim signoff/wake_osc.toml core``, extracted core), and the
+   period on the core bench at tt is 113.36 ns against 113.70 ns in the CI run of 3cce4f4.
+
 Mirror ratios in weak inversion
    A 4 um copy of a 1 um diode gave 5.4 times the current, not 4. Every copy is now made of
    identical unit devices. The 2 um PD switches put 0.27 % sigma between source and leg, so
@@ -353,6 +392,33 @@ Kick overshoot with VREF at 0 V
    630 ns at ss, 1.08 V, 105 C, against 344, 456, 267 and 567 ns with four copies
    (``startup`` bench, extracted core, worst code). Eight copies gave 438, 603, 356 and
    680 ns.
+
+Kick stop sensed from the current
+   The taper ends where the replica current equals the weak PMOS references, and those are
+   about 2.1 times stronger at ff, 1.32 V than at ss, 1.08 V (0.597 against 0.279 uA in a
+   scratch operating point), while the ready threshold, an NMOS Vgs over rppd, barely moves.
+   The six copies that ff_hot needed therefore ended the kick at about 28 % of the final
+   current at ss, 1.08 V, 105 C, and the OTA took about 350 ns to slew the rest. A stop
+   sensed like the ready detector replaces three of the copies: MSK (16 um x 1 um, four
+   times MSP, on sense_bias) drives RKS (rppd 0.5 um x 550 um), and MKT (16 um x 5 um) on
+   that node pulls kick_gate to kick_src. MSK is off in power-down, so there is no new static
+   path. BIAS_READY now comes 340, 445 and 301 ns after release at tt, ss_cold and ff_hot,
+   and 562 ns at ss, 1.08 V, 105 C (``startup`` bench, extracted core, worst code, code 0).
+   With VREF at 0 V the resistor top peaks at 129 mV at ff_hot and 153 mV at ff, 1.32 V,
+   -40 C, and ready_det stays at 0.87 and 0.86 V against its 0.66 V trip (scratch runs).
+   The sense copy costs about 4.2 uA of running current (199.1 uA at tt) and 5 nA of
+   power-down current (445.7 nA at ff_hot). After a 20 ns PD pulse while running at ff_hot,
+   BIAS_READY returns 748 ns after the pulse instead of 624 ns, because the sense current
+   still holds the kick off, and CLK_VALID comes 1.63 us after the pulse.
+
+   Tries on the way. More VBP boost (MBS at 0.6 um x 4 um, 0.3 um x 5.5 um and 0.3 um x
+   8 um) slowed the start to 704, 670 and 743 ns, because at a low resistor top the OTA's
+   input pair has no headroom and the extra tail current pulls VP back up. A 1x sense copy
+   into a long rppd gave 475 ns at the crossing, but with VREF at 0 V the resistor top
+   reached 194 to 219 mV at ff_hot and BIAS_READY rose, since the node's capacitance set
+   the delay. Fewer copies or a wider MKT were faster at the crossing (507 to 547 ns) but
+   left too little margin with VREF at 0 V at ff, 1.32 V, -40 C (up to 178 mV, BIAS_READY
+   rising with one copy).
 
 Trim centre
    A 5-bit linear trim spans R0 / R31 = 1 + 31 R_u / R31. With R_u at 1.45 % of R16, R31 is
@@ -414,9 +480,9 @@ uses the extracted core. The whole script took 14.7 minutes and 40 CPU-minutes.
      - 60.8 deg
      - 69.3 deg
    * - BIAS_READY, worst code
-     - 630 ns, above 600 ns
-     - 282 ns
-     - 384 ns
+     - 630 ns, above 600 ns (562 ns with the sensed kick stop)
+     - 282 ns (235 ns)
+     - 384 ns (369 ns)
    * - resistor top 1 us after release, worst code
      - 290.8 mV (code 31)
      - 299.9 mV
@@ -446,9 +512,9 @@ uses the extracted core. The whole script took 14.7 minutes and 40 CPU-minutes.
 The osc bench at the same crossing with ``--at code=0`` and ``--at code=1`` finished, with
 10.124 and 10.235 MHz. The trim bench that picks by the model was then run at both trim
 crossings (``signoff sim signoff/wake_osc.toml trim --corner ss_cold --at temp=105`` and
-``--corner ff_hot --at temp=-40``, on the model's commit). It picks code 31 (9.956 MHz on
-the transistors, model error 0.261 %) and code 0 (10.124 MHz, model error 0.267 %), and
-finishes at both.
+``--corner ff_hot --at temp=-40``), on the circuit with the sensed kick stop and the ramp
+start capacitors. It picks code 31 (9.977 MHz on the transistors, model error 0.024 %) and
+code 0 (10.159 MHz, model error 0.060 %), and finishes at both.
 
 Both PD-pulse benches give exactly one BIAS_READY rise after each pulse, CLK_VALID low until
 it, and the resistor top at 0.82 (ss, 1.08 V, 105 C) and 0.67 (ff, 1.32 V, -40 C) of VREF
@@ -461,9 +527,10 @@ at these two.
 
 Every block works at all five crossings, and freq_trimmed and bias_regulation now hold at
 both trim crossings. The trim still needs codes 31 and 0 there, which trim_code_margin does
-not allow (design notes, "Trim centre"), and at ss, 1.08 V, 105 C BIAS_READY comes 30 ns
-late, the cost of the earlier kick taper. These cases stand in signoff/pending under
-``crossing:`` keys.
+not allow (design notes, "Trim centre"), and these cases stand in signoff/pending under
+``crossing:`` keys. At ss, 1.08 V, 105 C BIAS_READY came 30 ns late, the cost of the earlier
+kick taper. The kick stop sensed from the current brings it to 562 ns (``startup`` bench with
+``--at temp=105``, after the table's run).
 
 Layout of osc_core
 ------------------
@@ -532,34 +599,42 @@ parameters come from block runs that the trim and model benches make at their ow
 and loop gain from the converter's operating point with the legs held at VREF/2, and the
 effective C and delay of each ramp from the core at the leg currents of codes 0, 16 and 31
 (benches/model/core_fit.sp). The core runs keep the real mirror, its 6.5 pF and bias_start, so
-that the comparators get the tail current of each code, and an ammeter between each leg and its
-ramp gives the current that the effective C is taken against. C rises with current (1.709,
-1.726 and 1.744 pF at tt) and the delay falls with slope (5.39, 4.86 and 4.32 ns), each fitted
-as a quadratic in the log of current or slope.
+that the comparators get the tail current of each code, with the source device as a diode on a
+bench current. C rises with current (1.715, 1.733 and 1.752 pF at tt) and the delay falls with
+slope (5.41, 4.87 and 4.34 ns), each fitted as a quadratic in the log of current or slope.
 
 Agreement
-   The trim bench's model error is +0.247 % at tt (code 17), +0.233 % at ss_cold (code 28)
-   and +0.258 % at ff_hot (code 3) (``signoff sim signoff/wake_osc.toml trim`` at each
-   corner, extracted core). The model is fast at every corner, so it picks code 3 at ff_hot
-   where the transistors would be 0.007 MHz nearer at code 4.
+   The trim bench's model error is -0.014 % at tt (code 17), -0.003 % at ss_cold (code 28)
+   and +0.046 % at ff_hot (code 3), and +0.024 % and +0.060 % at the two trim crossings
+   (``signoff sim signoff/wake_osc.toml trim`` at each corner and with ``--at temp=105`` and
+   ``--at temp=-40``, extracted core, on the circuit with the sensed kick stop and the ramp
+   start capacitors).
 
-Term the model lacks: leg current during the ramp
-   A scratch copy of the trim deck at code 17, tt, with ammeters between the converter's
-   legs and the core, gave the macro's own terms over three periods of the window. Its
-   effective C (1.7267 pF) and delay (4.821 ns) match the model's 1.7269 pF and 4.820 ns,
-   but the leg current over the middle of each ramp is 11.555 uA against the model's
-   11.588 uA, 0.29 % low, while the mean resistor top is 299.868 mV against the operating
-   point's 299.812 mV. The model takes the leg current as the DC mirror ratio times the
-   resistor current. In the running macro every leg switch disturbs VP, and the OTA, whose
-   loop crosses over near 1 to 2 MHz, holds only the mean of the source current, so the
-   steady part of each ramp runs about 0.3 % below the DC copy. This is the whole model error.
+Leg current during the ramp
+   The first version took C against the leg current read by ammeters between the legs and
+   the ramps in the core runs, and it was 0.23 to 0.26 % fast at the three corners. A scratch
+   copy of the trim deck at code 17, tt, with the same ammeters in the macro showed why. Its
+   effective C (1.7267 pF) and delay (4.821 ns) matched the model's, but the leg current over
+   the middle of each ramp was 11.555 uA against the model's 11.588 uA. The model takes the
+   leg current as the DC mirror ratio times the resistor current, and in the running circuit
+   every leg switch disturbs VP, so the steady part of each ramp runs about 0.3 % below the
+   DC copy. The core runs show the same deficit (their ammeter current was 0.9996 of the
+   source current, against a DC ratio of 1.0019 for the mirror driven as a diode). C is now
+   taken against the diode-driven mirror's DC leg current (its own block run,
+   benches/model/mirror_diode.sp), so the deficit sits in C, as does the 2 fF that the ramp
+   start capacitors draw, and the error fell to the figures above.
 
-Other terms the model lacks
+Terms the model lacks
    It has no supply term, because the block runs are made at the corner's supply alone. Its
-   mismatch population draws the two leg ratios independently, while the legs share their
-   source device in the circuit. The population's 3-sigma spread at code 16 is 1.32 % (2000
-   draws from sigmas of 30 seeded block runs, model bench at tt) against 3 x 0.399 % = 1.20 %
-   from the transistors' 30 samples (mc bench, CI run of 3cce4f4).
+   resistor top comes from code 16, while the loop gain falls at the ends of the trim: at
+   ss, 1.08 V, 105 C and code 31 the running resistor top is 299.56 mV against the model's
+   299.71 mV (0.05 %). Its mismatch population draws the two leg ratios independently, while
+   the legs share their source device in the circuit. The population's 3-sigma spread at
+   code 16 is 1.51 % (2000 draws from sigmas of 30 seeded block runs, model bench at tt),
+   against 3 x 0.399 % = 1.20 % from the transistors' 30 samples (mc bench, CI run of
+   3cce4f4). The block runs give a comparator offset of 1.82 mV sigma, above the comparator
+   bench's 1.32 mV, because they bias the comparators from the converter's VBP and their
+   seeded draws fall on other devices.
 
 Vectors named like nodes
    The first core run took its ramp time into a vector named ramp1. ngspice keeps node
@@ -577,7 +652,7 @@ Icarus 13 limits
    parameter reader uses ``if`` chains and untyped parameters.
 
 Trimmed temperature
-   After one trim at 27 C the model moves by 2.25 % at tt, 2.47 % at ss and 2.64 % at ff
+   After one trim at 27 C the model moves by 2.26 % at tt, 2.52 % at ss and 2.65 % at ff
    over -40 to 105 C (model bench, ``signoff sim`` at each corner), against the stretch
    row's 1.5 %. The frequency falls steadily with temperature, about -340 ppm/K, the same
    coefficient as in the drift breakdown above.

@@ -46,8 +46,9 @@ is now in the design (or the reason for none) and the bench or run that covers i
        charge started each ramp 4 to 6 mV below 0 V.
      - breaks model agreement, erodes drift
      - Each leg is steered into the dump while its capacitor is held, so the 1 um reset
-       switch only discharges.
-     - ``core`` bench prints ``ramp_start_mv`` at each corner, the ``osc`` bench the lowest
+       switch only discharges. The steering device's gate coupling is cancelled by about
+       2 fF from the other ramp's reset line onto each ramp.
+     - ``core`` bench and its row ``ramp_start`` at each corner, the ``osc`` bench the lowest
        ramp voltage
    * - DR-5
      - Whole-macro decks started with the core live, so a failed operating point left the
@@ -122,10 +123,10 @@ is now in the design (or the reason for none) and the bench or run that covers i
        where the transistors gave 10.005 MHz.
      - breaks model agreement
      - C and the delay are fitted together from core runs on the extracted core at the leg
-       currents of codes 0, 16 and 31, with the real mirror and bias and an ammeter in each
-       leg (benches/model/core_fit.sp).
+       currents of codes 0, 16 and 31, with the real mirror and bias
+       (benches/model/core_fit.sp).
      - ``trim`` bench, which runs those blocks at its corner and holds the model against the
-       transistors (``model_agreement``, 0.23 to 0.26 %), and the ``model`` bench, which
+       transistors (``model_agreement``, 0.003 to 0.046 % at the three corners), and the ``model`` bench, which
        prints each fitted term
    * - R3-3
      - A 3 ns comparator at the same offset needs about 85 uA, which uses up the running

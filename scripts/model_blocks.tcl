@@ -154,7 +154,7 @@ proc model_blocks::vi_point {root folder includes tag} {
     set vref [environment SIGNOFF_VREF]
     set text [simulate $folder vi_point_$tag [deck $root vi_point [list @includes@ $includes]]]
     set result [dict create]
-    foreach name {v_src i_res m1 m2 a_loop} {
+    foreach name {v_src i_res m1 m2 a_loop v_vp v_vbp} {
         dict set result $name [figure $text $name vi_point_$tag.log]
     }
 
@@ -165,9 +165,9 @@ proc model_blocks::vi_point {root folder includes tag} {
     return $result
 }
 
-# Core at the leg current of one code: ramp times, delays, leg currents and
-# the ramp's start voltage
-proc model_blocks::core_fit {root folder includes tag i_source} {
+# Core at the leg current of one code, from the converter's operating point:
+# ramp times, delays and the ramp's start voltage
+proc model_blocks::core_fit {root folder includes tag i_source start} {
     variable c_estimate
     variable delay_estimate
     variable release
@@ -176,14 +176,25 @@ proc model_blocks::core_fit {root folder includes tag i_source} {
     set vref [environment SIGNOFF_VREF]
     set period [expr {2.0 * ($c_estimate * $vref / $i_source + $delay_estimate)}]
     set stop [expr {$release + $periods_run * $period}]
-    set fields [list @includes@ $includes @i_source@ $i_source @t_stop@ $stop]
+    set fields [list @includes@ $includes @i_source@ $i_source @t_stop@ $stop \
+        @v_vp@ [dict get $start v_vp] @v_vbp@ [dict get $start v_vbp]]
     set name core_fit_$tag
     set text [simulate $folder $name [deck $root core_fit $fields]]
     set result [dict create]
-    foreach figure {t_ramp1 t_ramp2 t_delay1 t_delay2 i_leg1 i_leg2 v_start} {
+    foreach figure {t_ramp1 t_ramp2 t_delay1 t_delay2 v_start} {
         dict set result $figure [figure $text $figure $name.log]
     }
     return $result
+}
+
+# Leg ratios of the mirror with its source device as a diode on the bench
+# current, the way the core runs drive it
+proc model_blocks::mirror_diode {root folder includes tag i_source start} {
+    set fields [list @includes@ $includes @i_source@ $i_source \
+        @v_vp@ [dict get $start v_vp] @v_vbp@ [dict get $start v_vbp]]
+    set name mirror_diode_$tag
+    set text [simulate $folder $name [deck $root mirror_diode $fields]]
+    return [dict create m1 [figure $text m1 $name.log] m2 [figure $text m2 $name.log]]
 }
 
 # Quadratic through three points, as {a0 a1 a2} of a0 + a1 x + a2 x^2
@@ -214,11 +225,15 @@ proc model_blocks::temperature_point {root folder temp_c} {
     dict with vi {}
     set vos_ota [expr {$v_src / (1.0 - 1.0 / $a_loop) - $vref}]
 
-    # C and delay of each ramp against its own leg current and slope
+    # C and delay of each ramp against its leg current and slope. The core
+    # runs drive the mirror as a diode, so their leg current is the diode's
+    # ratio times the source current, and C takes in whatever else on the
+    # ramp draws from it.
+    set diode [mirror_diode $root $folder $includes $tag [expr {$v_src / [lindex $table 16]}] $vi]
     set fits [dict create]
     foreach code $fit_codes {
         set i_source [expr {$v_src / [lindex $table $code]}]
-        dict set fits $code [core_fit $root $folder $includes ${tag}_code$code $i_source]
+        dict set fits $code [core_fit $root $folder $includes ${tag}_code$code $i_source $vi]
     }
     set v_start [dict get $fits 16 v_start]
     set lines [list "temperature $temp_c" "vos_ota $vos_ota" "a_loop $a_loop" "m1 $m1" "m2 $m2" "v_start $v_start"]
@@ -233,7 +248,7 @@ proc model_blocks::temperature_point {root folder temp_c} {
         set delays {}
         foreach code $fit_codes {
             set fit [dict get $fits $code]
-            set current [dict get $fit i_leg$ramp]
+            set current [expr {[dict get $diode m$ramp] * $v_src / [lindex $table $code]}]
             set c_eff [expr {$current * [dict get $fit t_ramp$ramp] / ($vref - $v_start)}]
             lappend xs [expr {log($current / 1e-6)}]
             lappend cs $c_eff

@@ -72,12 +72,10 @@ C {lab_pin.sym} 1900 260 0 0 {name=l42 lab=RST1}
 C {lab_pin.sym} 1940 290 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1940 260 0 1 {name=l44 lab=VSS}
 T {local complement of RST1} 1860 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 260 0 0 {name=M1C l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 230 0 1 {name=l81 lab=RAMP1}
-C {lab_pin.sym} 2220 260 0 0 {name=l82 lab=RST2}
-C {lab_pin.sym} 2260 290 0 1 {name=l83 lab=RAMP1}
-C {lab_pin.sym} 2260 260 0 1 {name=l84 lab=VSS}
-T {cancels the charge that the falling RST1 puts on RAMP1 through M1R and the reset switch, and 1.5 um nulls it at tt. RST2 rises a gate delay earlier on the same edge, while rst1_b comes too late} 2180 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 260 0 0 {name=C1C model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 230 0 1 {name=l81 lab=RST2}
+C {lab_pin.sym} 2240 290 0 1 {name=l83 lab=RAMP1}
+T {cancels the charge that the falling RST1 puts on RAMP1 through M1R and the reset switch, about 2 fF from RST2, which rises a gate delay earlier on the same edge. A MOS dummy with drain and source on the ramp did the same but stopped operating points at ss_cold} 2180 310 0 0 0.15 0.15 {}
 T {Charge leg 2} -80 390 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M2S l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l45 lab=leg2_switch}
@@ -121,12 +119,10 @@ C {lab_pin.sym} 1900 520 0 0 {name=l70 lab=RST2}
 C {lab_pin.sym} 1940 550 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1940 520 0 1 {name=l72 lab=VSS}
 T {local complement of RST2} 1860 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 520 0 0 {name=M2C l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 490 0 1 {name=l85 lab=RAMP2}
-C {lab_pin.sym} 2220 520 0 0 {name=l86 lab=RST1}
-C {lab_pin.sym} 2260 550 0 1 {name=l87 lab=RAMP2}
-C {lab_pin.sym} 2260 520 0 1 {name=l88 lab=VSS}
-T {as M1C} 2180 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 520 0 0 {name=C2C model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 490 0 1 {name=l85 lab=RST1}
+C {lab_pin.sym} 2240 550 0 1 {name=l87 lab=RAMP2}
+T {as C1C} 2180 570 0 0 0.15 0.15 {}
 T {Replica for bias_start} -80 650 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MRS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l73 lab=repl_switch}

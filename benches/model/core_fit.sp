@@ -20,13 +20,11 @@ xready ready ready_n vdrv 0 sg13g2_inv_1
 
 * The source device is a diode on the bench current, and VBP comes from
 * bias_start on the replica leg as in the macro, so the comparators run at
-* the tail current of the code. Ammeters sit between each leg and its ramp.
+* the tail current of the code
 isource vp 0 {i_source}
-xmirror vdd 0 vp pd rst1 rst2 vp leg1 leg2 repl pmos_mirror
+xmirror vdd 0 vp pd rst1 rst2 vp ramp1 ramp2 repl pmos_mirror
 xcvp vdd vp cap_cmim w=66u l=66u m=1
 xstart vdd 0 pd vp repl vbp start_ready bias_start
-vleg1 leg1 ramp1 0
-vleg2 leg2 ramp2 0
 xcore vdd 0 vref vbp pd ramp1 ramp2 rst1 rst2 cmp1 cmp2 osc_core
 xlatch vdd 0 cmp1 cmp2 ready pd q qb rst1 rst2 sr_latch
 xdriver vdd 0 q clk_out clock_driver
@@ -41,12 +39,17 @@ cw_rst2 rst2 0 10f
 cw_q q 0 3f
 cw_ready start_ready 0 5f
 
+* The operating point of this deck failed at ss_cold with MOS dummies on the
+* ramps (gmin and source stepping), so VP and VBP start from the converter's
+* own operating point at code 16
+.nodeset v(vp)=@v_vp@ v(vbp)=@v_vbp@
+
 .csparam vdd_level={vdd}
 .csparam vref_level={vref}
 
 .control
 set num_threads=1
-save v(ramp1) v(ramp2) v(rst1) v(rst2) i(vleg1) i(vleg2)
+save v(ramp1) v(ramp2) v(rst1) v(rst2)
 tran 0.2n @t_stop@ 0 0.2n
 let half = vdd_level / 2
 
@@ -58,8 +61,6 @@ let sum_ramp1 = 0
 let sum_ramp2 = 0
 let sum_delay1 = 0
 let sum_delay2 = 0
-let sum_current1 = 0
-let sum_current2 = 0
 let sum_start = 0
 let found = 0
 foreach cycle 3 4 5
@@ -82,16 +83,6 @@ foreach cycle 3 4 5
     let sum_delay1 = sum_delay1 + release2 - cross1
     let sum_delay2 = sum_delay2 + next1 - cross2
 
-    * leg current over the middle half of each ramp, where the release has died away
-    let from1 = release1 + 0.25 * length1
-    let to1 = release1 + 0.75 * length1
-    let from2 = release2 + 0.25 * length2
-    let to2 = release2 + 0.75 * length2
-    meas tran current1 avg i(vleg1) from=$&from1 to=$&to1
-    meas tran current2 avg i(vleg2) from=$&from2 to=$&to2
-    let sum_current1 = sum_current1 + current1
-    let sum_current2 = sum_current2 + current2
-
     let settled1 = release1 + 3e-9
     meas tran start1 min v(ramp1) from=$&release1 to=$&settled1
     let sum_start = sum_start + start1
@@ -103,15 +94,11 @@ if found = 3
   let t_ramp2 = sum_ramp2 / 3
   let t_delay1 = sum_delay1 / 3
   let t_delay2 = sum_delay2 / 3
-  let i_leg1 = sum_current1 / 3
-  let i_leg2 = sum_current2 / 3
   let v_start = sum_start / 3
   echo t_ramp1 = $&t_ramp1
   echo t_ramp2 = $&t_ramp2
   echo t_delay1 = $&t_delay1
   echo t_delay2 = $&t_delay2
-  echo i_leg1 = $&i_leg1
-  echo i_leg2 = $&i_leg2
   echo v_start = $&v_start
 else
   echo cycles_found = $&found

@@ -17,6 +17,10 @@ echo v_src = $&v_src
 echo i_res = $&i_res
 echo m1 = $&m1
 echo m2 = $&m2
+let v_vp = v(vp)
+let v_vbp = v(vbp)
+echo v_vp = $&v_vp
+echo v_vbp = $&v_vbp
 echo bias_ready = $&v(bias_ready)
 
 * loop gain at 10 Hz from voltage and current injection
