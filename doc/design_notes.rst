@@ -787,6 +787,16 @@ Bond wire inductance and the solver
    the fifteen drift points by at most 0.005 % (9.58145 against 9.58188 MHz at tt, 105 C,
    1.08 V), within the 0.02 % allowed for a solver change.
 
+   The clean-clone CI run of commit 32e5d30 (sensed kick stop, ramp start capacitors, model)
+   stopped once more in the same way: mc sample 1 at 1.569 us, at VDD, while every other run
+   finished. All 30 mc decks of that run were rerun with ngspice alone, eight at a time. As
+   they were, sample 1 alone stopped. With ``cshunt=1e-15`` all 30 finished, but every
+   frequency fell by about 1.0 %, because 1 fF on every node loads the comparators' inner
+   nodes. With ``reltol=5e-5`` all 30 finished, within 0.005 % of the frequency and 0.003
+   points of duty cycle of the decks as they were (samples 2, 10, 20 and 30), and in about
+   the same analysis time (1812 against 1840 s for the 30 decks). reltol is now 5e-5 for
+   the whole-macro configuration, and the CI run that followed (README) is the proof.
+
 Dummy tie loop
    The loop that ties the named dummies' outer stripes to the ring walks the two row ends
    together with the row's dummy names. A rewrite that tested only for "-" also tied the

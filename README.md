@@ -102,7 +102,9 @@ wake deck changed.
 ## Running it
 
 The project needs the chip machine's tools on PATH: xschem, ngspice 45, Icarus Verilog, Magic,
-tclsh 8.6 and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under `$PDK_ROOT`.
+OpenROAD with Yosys and KLayout, tclsh 8.6 and `signoff`, the project's sign-off command, with the
+IHP SG13G2 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME` (default
+/opt/orfs/flow).
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that
 every failing item stands in `signoff/pending` with its reason.
 
@@ -112,8 +114,14 @@ make test    # the measurement scripts on synthetic waveforms; ends with 'N pass
 make signoff # signoff run signoff/wake_osc.toml
 make layout  # build/layout/osc_core.gds from layout/osc_core.tcl, and osc_core's netlist
 make layout-png  # doc/osc_core_layout.png with KLayout's Python module ($PYTHON_EXE)
+make sequencer-tb  # the sequencer's self-checking bench around the model, in Icarus
+make flow    # the sequencer through the stock OpenROAD flow, slack, violations and leakage
+make datasheet RUN=build/signoff/wake_osc COMMIT=<commit of that run>  # plots and tables of doc/datasheet.rst
 tclsh scripts/crossings.tcl  # block benches at the crossings, outside CI
 ```
+
+`make plots` and `make datasheet` install matplotlib and NumPy from PyPI into a venv under
+build/ the first time they run.
 
 CI (`.ci/run`) builds everything from source, runs `make test`, prints `signoff/pending`, and
 runs `signoff run` on every configuration in `signoff/`, both at once, each into its own log
@@ -127,8 +135,9 @@ under build/ci, which it prints afterwards.
 | spice/ | hand-written levels: vi_converter, osc_core, wake_osc |
 | layout/ | osc_core.tcl, the Magic script that draws osc_core |
 | rtl/ | wake_sequencer.sv |
-| benches/ | ngspice decks, one for each bench, fixture.sp, the board that every whole-macro deck includes, and wake_stimulus.sv, the wake benches' stimulus, which runs beside the sequencer in Icarus |
-| scripts/ | clock measurement, bench post scripts, the trim search and the crossings runner (Tcl), and the layout plot (KLayout Python) |
-| tests/ | tests of the scripts; tests/cases holds the synthetic waveforms, made by tests/make_cases.tcl; tests/faults holds the planted faults |
-| doc/ | design review table and design notes |
+| model/ | the real-number model (wake_osc_model.sv), its parameter reader and bench, and tt.par, the parameter file that the model bench wrote at tt, which the sequencer bench reads |
+| benches/ | ngspice decks, one for each bench, fixture.sp, the board that every whole-macro deck includes, wake_stimulus.sv, the wake benches' stimulus, which runs beside the sequencer in Icarus, sequencer_tb.sv, and benches/model, the block decks behind the model |
+| scripts/ | clock measurement, bench post scripts, the model's block runs and its run in Icarus, the trim and model benches, the sequencer bench and flow, the datasheet table and the crossings runner (Tcl), and the layout and datasheet plots (Python) |
+| tests/ | tests of the scripts and of the model on known answers; tests/cases holds the synthetic waveforms, made by tests/make_cases.tcl, and the other test inputs; tests/faults holds the planted faults |
+| doc/ | datasheet and its plots, design review table, design notes, and doc/attempts, the records of the comparator's three attempts |
 | signoff/ | sign-off configurations (wake_osc, osc_core), the locked limits and the pending list |
