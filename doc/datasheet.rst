@@ -40,6 +40,12 @@ The frequency is set with the 5-bit TRIM code, which shorts binary-weighted sect
 resistor. Code 16 is nominal and a higher code is faster. Near the codes that bring each
 corner to 10 MHz, one code moves the frequency by 1.2 to 1.6 %.
 
+A real-number SystemVerilog model of the converter, ramps, comparators and latch comes with
+the macro. Its parameters come from block simulations at each corner (the trim table, mirror
+ratio, loop gain and offset, ramp start, and the effective capacitance and delay fitted at the
+leg currents of codes 0, 16 and 31). It picks the trim code, agrees with the transistors within
+0.05 % at the picked code, and carries the temperature sweep and a mismatch population.
+
 Pins
 ----
 
@@ -132,7 +138,10 @@ with its capacitance, inside the rest of the macro, whose cells are run as schem
 comparator's own figures come from its schematic alone, because the comparator sits inside
 the drawn core. Rows from the model bench come from the real-number model, and the model's
 agreement row compares the model with the extracted core. A "not measured" row has no figure
-in this run. The table, the plots and the open items are written from one sign-off run
+in this run. The period jitter is an estimate from .noise, because ngspice has no periodic
+noise analysis and its devices are silent in a transient: the comparator's input noise at the
+threshold and the noise that the legs and VREF put on the ramp are divided by the ramp slope.
+The tables and plots below come from the clean-clone CI run of commit f81f5ac. The table, the plots and the open items are written from one sign-off run
 folder by ``make datasheet RUN=build/signoff/wake_osc COMMIT=<commit of the run>``.
 
 .. include:: datasheet_results.rst

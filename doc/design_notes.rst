@@ -652,9 +652,8 @@ Icarus 13 limits
    parameter reader uses ``if`` chains and untyped parameters.
 
 Trimmed temperature
-   After one trim at 27 C the model moves by 2.26 % at tt, 2.52 % at ss and 2.65 % at ff
-   over -40 to 105 C (model bench, ``signoff sim`` at each corner), against the stretch
-   row's 1.5 %. The frequency falls steadily with temperature, about -340 ppm/K, the same
+   After one trim at 27 C the model moves by 2.26 % at tt, 2.48 % at ss and 2.66 % at ff
+   over -40 to 105 C (model bench, CI run of f81f5ac), against the stretch row's 1.5 %. The frequency falls steadily with temperature, about -340 ppm/K, the same
    coefficient as in the drift breakdown above.
 
 Period jitter
@@ -795,7 +794,9 @@ Bond wire inductance and the solver
    nodes. With ``reltol=5e-5`` all 30 finished, within 0.005 % of the frequency and 0.003
    points of duty cycle of the decks as they were (samples 2, 10, 20 and 30), and in about
    the same analysis time (1812 against 1840 s for the 30 decks). reltol is now 5e-5 for
-   the whole-macro configuration, and the CI run that followed (README) is the proof.
+   the whole-macro configuration. The clean-clone CI run of f81f5ac that followed finished
+   every run with no stop, and its mismatch rows give 0.449 % sigma/mean and 49.77 to
+   50.31 % duty (README).
 
 Dummy tie loop
    The loop that ties the named dummies' outer stripes to the ring walks the two row ends

@@ -165,14 +165,9 @@ def code_plot(run, out):
     for corner, folder in folders.items():
         log = os.path.join(folder, "command.log")
         code, frequency = figure(log, "code"), figure(log, "freq_mhz")
-        with open(log) as text:
-            searched = re.findall(r"^trim: code (\d+) gives (\S+) MHz", text.read(), re.MULTILINE)
-        axis.plot([float(number) for number, _ in searched], [float(value) for _, value in searched], marker="o",
-                  markerfacecolor="none", color=COLOURS[corner], linestyle="none")
         axis.plot(code, frequency, marker="o", color=COLOURS[corner], linestyle="none",
                   label=f"{corner} transistors, code {int(code)}")
-    notes.append("Filled points are the transistors at the picked code and open points the other codes that the "
-                 "trim bench ran. The band is 9.8 to 10.2 MHz.")
+    notes.append("Points are the transistors at the code that the model picks. The band is 9.8 to 10.2 MHz.")
     finish(axis, "trim code", "frequency (MHz)", (-1, 32))
     return save(fig, out, "freq_code.png"), " ".join(notes)
 
