@@ -20,7 +20,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(notdir $@) $(notdir $<)
 	@test -s $@
 
-rtl: build/rtl/wake_sequencer.vvp build/rtl/wake_run_bench.vvp build/rtl/wake_mid_bench.vvp
+rtl: build/rtl/wake_sequencer.vvp build/rtl/wake_run_bench.vvp build/rtl/wake_mid_bench.vvp \
+     build/rtl/wake_pulse_bench.vvp
 
 build/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	@mkdir -p $(@D)

@@ -63,3 +63,28 @@ module wake_mid_bench #(
   end
 
 endmodule
+
+// Longer PD pulse while running, long enough for the loop to lose its current
+module wake_pulse_bench #(
+    parameter real PULSE_NS = 120.0
+) (
+    input  logic clk,
+    input  logic bias_ready,
+    input  logic pd,
+    output logic clk_valid,
+    output logic pd_n
+);
+
+  wake_sequencer sequencer (.clk, .bias_ready, .pd, .clk_valid);
+
+  initial begin
+    pd_n = 1'b0;
+    #200 pd_n = 1'b1;
+
+    @(posedge clk_valid);
+    repeat (2) @(posedge clk);
+    pd_n = 1'b0;
+    #(PULSE_NS) pd_n = 1'b1;
+  end
+
+endmodule
