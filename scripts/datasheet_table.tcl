@@ -13,7 +13,8 @@ namespace eval datasheet_table {
         sequencer_tb RTL
         flow {routed netlist}
         osc {extracted core} drift {extracted core} mc {extracted core}
-        wake {extracted core} wake_mid {extracted core} supply_ramp {extracted core}
+        wake {extracted core} wake_mid {extracted core} wake_pulse {extracted core}
+        supply_ramp {extracted core}
         pd {extracted core} vi_loop {extracted core} startup {extracted core}
         core {extracted core} core_recover {extracted core} trim {extracted core}
         jitter {extracted core}

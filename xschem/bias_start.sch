@@ -440,6 +440,30 @@ C {lab_pin.sym} 620 2860 0 0 {name=l965 lab=kick_sense}
 C {lab_pin.sym} 660 2890 0 1 {name=l966 lab=kick_src}
 C {lab_pin.sym} 660 2860 0 1 {name=l967 lab=VSS}
 T {as long as MRD1 for the same threshold shift, and wide to take the whole reference current at once} 580 2910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=MPBD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 490 0 1 {name=l970 lab=pre_bias}
+C {lab_pin.sym} 1580 520 0 0 {name=l971 lab=PD}
+C {lab_pin.sym} 1620 550 0 1 {name=l972 lab=VSS}
+C {lab_pin.sym} 1620 520 0 1 {name=l973 lab=VSS}
+T {clears pre_bias within a 20 ns PD pulse} 1540 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 520 0 0 {name=MRPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 490 0 1 {name=l974 lab=REPL}
+C {lab_pin.sym} 1900 520 0 0 {name=l975 lab=PD}
+C {lab_pin.sym} 1940 550 0 1 {name=l976 lab=VSS}
+C {lab_pin.sym} 1940 520 0 1 {name=l977 lab=VSS}
+T {clears REPL within a 20 ns PD pulse; the MF diode alone left 0.1 to 0.2 V after 120 ns} 1860 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2860 0 0 {name=MKSR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2830 0 1 {name=l978 lab=kick_sense}
+C {lab_pin.sym} 940 2860 0 0 {name=l979 lab=PD}
+C {lab_pin.sym} 980 2890 0 1 {name=l980 lab=VSS}
+C {lab_pin.sym} 980 2860 0 1 {name=l981 lab=VSS}
+T {clears kick_sense within a 20 ns PD pulse; through RKS alone MKT's gate stays up for hundreds of ns and holds the kick off after release} 900 2910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2080 0 0 {name=MSTR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 2050 0 1 {name=l982 lab=sense_top}
+C {lab_pin.sym} 2220 2080 0 0 {name=l983 lab=PD}
+C {lab_pin.sym} 2260 2110 0 1 {name=l984 lab=VSS}
+C {lab_pin.sym} 2260 2080 0 1 {name=l985 lab=VSS}
+T {clears both sense taps within a 20 ns PD pulse} 2180 2130 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=PD}
