@@ -79,9 +79,14 @@ Pins
      - High after BIAS_READY and 8 counted CLK_OUT cycles. Cleared by PD or a falling BIAS_READY.
 
 PD may be as short as 20 ns, whether it comes while the macro runs or while the sequencer is
-still counting. After such a pulse the macro wakes up as it does after a long power-down:
-BIAS_READY rises once, CLK_VALID stays low until then, and CLK_VALID returns within 2 us of
-the end of the pulse. The wake and wake_mid testbenches check both cases with a 20 ns pulse.
+still counting. PD clears the start-up circuit's detectors and kick stop within 20 ns, so
+after a pulse of any width the macro wakes up as it does after a long power-down: BIAS_READY
+rises once, CLK_VALID stays low until then, and CLK_VALID returns within 2 us of the end of
+the pulse. The wake and wake_mid testbenches check these with a 20 ns pulse, and the
+wake_pulse testbench checks the time to CLK_VALID and the first valid period after a 120 ns
+pulse while running. Pulses of 40 ns to 1 us while running were also run outside CI, at ss,
+1.08 V, 105 C (CLK_VALID 1.67 to 1.76 us after the pulse) and at ff, 1.32 V, -40 C (1.01 to
+1.03 us), on the extracted core (design notes, "Crossings").
 TRIM is static and must be set before PD is released.
 
 Operating conditions

@@ -236,7 +236,11 @@ Events of the wake benches
    at 200 ns, gives a 20 ns PD pulse on the seventh CLK_OUT rise after CLK_VALID (after the
    six periods that first_period reads), and removes VREF on the second rise after CLK_VALID
    returns. The wake_mid bench gives its 20 ns pulse on the third CLK_OUT rise after
-   BIAS_READY, while the sequencer counts. A second release inside the wake deck would have
+   BIAS_READY, while the sequencer counts. The wake_pulse bench gives a 120 ns pulse on the
+   second CLK_OUT rise after CLK_VALID, long enough for the loop to lose its current, and
+   times CLK_VALID and its first period after it. For the width sweep at the crossings,
+   scripts/crossings.tcl builds the stimulus once for each width with ``iverilog -P`` and
+   writes a copy of the deck that loads it, with the stop time stretched by the width. A second release inside the wake deck would have
    needed about 8 us at ss, 1.08 V, 105 C, so it has a deck of its own. BIAS_READY rises are
    counted on the saved samples, because signoff takes a ``meas`` that finds no edge as a
    failed run. In ``let`` lines a ``>`` is read as output redirection, so the decks use
@@ -349,10 +353,10 @@ Detectors kept their state through a short PD pulse
    detectors' pull-down paths are open in power-down, so this adds no static current
    (434.4 nA at ff_hot, unchanged, ``pd`` bench with the old mirror, extracted core). The same deck then gives CLK_VALID 1.80 us after the
    pulse, one BIAS_READY rise and the resistor top at 78 % of VREF (scratch copy of the
-   ``wake_mid`` deck with a 100 ns pulse, old mirror). The shortest PD pulse is 20 ns. The
-   other state nodes (released, release_ref, ready_hold, kick_gate, boost and the sense
-   resistor) either follow the detectors or have PD switches already. The sense resistor
-   nodes do not fully discharge in 20 ns, but ready_det is held high through the pulse.
+   ``wake_mid`` deck with a 100 ns pulse, old mirror). The shortest PD pulse is 20 ns.
+   released, release_ref, ready_hold, kick_gate and boost follow the detectors or have PD
+   switches. The kick stop's node, the replica and the sense resistor did not, which the
+   next runs found ("Kick stop held through a PD pulse").
 
 Headroom at the slow, hot, low-supply crossing (third attempt at the loop gain)
    At ss, 1.08 V, 105 C and code 31 the old 16 um source needed VP near 0.3 V to carry the
@@ -407,9 +411,7 @@ Kick stop sensed from the current
    With VREF at 0 V the resistor top peaks at 129 mV at ff_hot and 153 mV at ff, 1.32 V,
    -40 C, and ready_det stays at 0.87 and 0.86 V against its 0.66 V trip (scratch runs).
    The sense copy costs about 4.2 uA of running current (199.1 uA at tt) and 5 nA of
-   power-down current (445.7 nA at ff_hot). After a 20 ns PD pulse while running at ff_hot,
-   BIAS_READY returns 748 ns after the pulse instead of 624 ns, because the sense current
-   still holds the kick off, and CLK_VALID comes 1.63 us after the pulse.
+   power-down current (445.7 nA at ff_hot).
 
    Tries on the way. More VBP boost (MBS at 0.6 um x 4 um, 0.3 um x 5.5 um and 0.3 um x
    8 um) slowed the start to 704, 670 and 743 ns, because at a low resistor top the OTA's
@@ -419,6 +421,36 @@ Kick stop sensed from the current
    the delay. Fewer copies or a wider MKT were faster at the crossing (507 to 547 ns) but
    left too little margin with VREF at 0 V at ff, 1.32 V, -40 C (up to 178 mV, BIAS_READY
    rising with one copy).
+
+Kick stop held through a PD pulse
+   A 120 ns PD pulse while running gave CLK_VALID 2.64 us after the pulse at ss, 1.08 V,
+   105 C and 2.03 us at ff_hot (``wake_pulse`` bench, extracted core, before the fix).
+   kick_sense, the gate of MKT, had no PD switch. In power-down MSK is off and the node
+   drains only through RKS from MKT's 80 um2 gate, which takes a few hundred ns, so at the
+   end of the pulse it still sat at 0.71 V (ss, 1.08 V, 105 C) and 0.82 V (ff_hot), against
+   0 V after a long power-down. MKT then tied kick_gate to kick_src at the release, the
+   kick barely ran, and the OTA slewed VP on its own, so BIAS_READY came 1.0 to 1.4 us after
+   the pulse instead of 0.3 to 0.55 us. The 20 ns pulses of the wake and wake_mid benches are
+   too short for the loop to lose its current, and every other bench starts from a long
+   power-down, so none of them showed it. REPL (0.24 and 0.12 V against 0.01 V, held by the
+   MF diode and the pre-bias), pre_bias (0.66 and 0.65 V against 0.34 and 0.40 V) and the
+   sense taps were also left above their power-down level (scratch copies of the
+   ``wake_pulse`` deck with every bias_start node saved).
+
+   A minimum-length NMOS on PD now clears each of these nodes: 1 um on kick_sense (MKSR) and
+   0.3 um on REPL (MRPD), pre_bias (MPBD) and sense_top (MSTR), which clears sense_tap
+   through RS1. Every other path into these nodes is off in power-down, so there is no new
+   static current (``pd`` bench at ff_hot: 446.0 nA against 445.7 nA before). At the end of
+   a 20 ns pulse kick_sense and both sense taps are within 5 mV of ground, REPL is at 0.01
+   to 0.05 V and pre_bias at 0.03 to 0.15 V, at ss, 1.08 V, 105 C, at ff_hot and at ff,
+   1.32 V, -40 C, and MPBS lifts pre_bias to VDD within 5 ns of the release (scratch copies
+   of the ``wake_pulse`` deck with the stimulus built for 20 ns). Without MSTR the sense taps
+   were still at 0.39 and 0.41 V at the end of a 20 ns pulse at ss, 1.08 V, 105 C, close to
+   MRD1's threshold, although the wake times were the same within 6 ns. VP and VBP are left
+   to MUP and MUB, which take about 100 ns, so after a 20 ns pulse VP has risen only part of
+   the way (from 0.50 to 0.65 V at ss, 1.08 V, 105 C, from 0.82 to 1.13 V at ff_hot). The
+   kick starts from there, and CLK_VALID then follows every pulse width about as it follows
+   a long power-down (table in "Crossings").
 
 Trim centre
    A 5-bit linear trim spans R0 / R31 = 1 + 31 R_u / R31. With R_u at 1.45 % of R16, R31 is
@@ -448,12 +480,12 @@ Crossings
 ---------
 
 Each block's shortest bench was run once at the crossings of process, supply and
-temperature, outside CI, by ``tclsh scripts/crossings.tcl -jobs 4`` on commit a6ba297 (the
-circuit of the clean-clone CI run in the README). It writes a configuration with the
-specification's corners, the two extra resistor and capacitor corners, and the project's
-benches, and calls ``signoff sim build/crossings/crossings.toml comparator vi_loop startup
-core osc pd [trim wake wake_mid] --corner CORNER --at NAME=VALUE --samples 0``. Every run
-uses the extracted core. The whole script took 14.7 minutes and 40 CPU-minutes.
+temperature, outside CI, by ``tclsh scripts/crossings.tcl -jobs 8`` on commit 1d00973. It
+writes a configuration with the specification's corners, the two extra resistor and
+capacitor corners, and the project's benches, and calls ``signoff sim
+build/crossings/crossings.toml comparator vi_loop startup core osc pd [trim wake wake_mid
+wake_pulse and the width sweep] --corner CORNER --at NAME=VALUE --samples 0``. Every run
+uses the extracted core. The whole script took 15.1 minutes and 68 CPU-minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -464,73 +496,69 @@ uses the extracted core. The whole script took 14.7 minutes and 40 CPU-minutes.
      - ff, 1.32 V, -40 C (``--corner ff_hot --at temp=-40``)
      - ff, 1.08 V, 105 C (``--corner ff_hot --at vdd=1.08``)
    * - frequency at code 16
-     - 8.013 MHz
-     - 12.341 MHz
-     - 11.622 MHz
-   * - trim pick (frequency, step)
-     - code 31 (9.956 MHz, 1.51 %), outside 2 to 29
-     - code 0 (10.124 MHz, 1.09 %), outside 2 to 29 (1)
+     - 8.031 MHz
+     - 12.383 MHz
+     - 11.648 MHz
+   * - trim pick (frequency, step, model error)
+     - code 31 (9.976 MHz, 1.52 %, 0.026 %), outside 2 to 29
+     - code 0 (10.159 MHz, 1.09 %, 0.059 %), outside 2 to 29
      - not run
    * - V-to-I loop gain, worst code
-     - 51.2 dB (code 31)
+     - 51.2 dB
      - 57.4 dB
      - 50.4 dB
    * - phase margin, worst code
      - 71.5 deg
-     - 60.8 deg
+     - 60.7 deg
      - 69.3 deg
    * - BIAS_READY, worst code
-     - 630 ns, above 600 ns (562 ns with the sensed kick stop)
-     - 282 ns (235 ns)
-     - 384 ns (369 ns)
+     - 561 ns
+     - 234 ns
+     - 366 ns
    * - resistor top 1 us after release, worst code
-     - 290.8 mV (code 31)
+     - 295.6 mV
      - 299.9 mV
-     - 299.1 mV
+     - 299.3 mV
    * - PD release to CLK_VALID, first period
-     - 1.822 us, 0.001 %
-     - 1.080 us, 0.003 %
+     - 1.749 us, 0.002 %
+     - 1.021 us, 0.002 %
      - not run
    * - CLK_VALID after a 20 ns PD pulse while running, during a wake-up
-     - 1.669 us, 1.672 us
-     - 1.166 us, 1.164 us
+     - 1.689 us, 1.691 us
+     - 0.979 us, 0.979 us
+     - not run
+   * - CLK_VALID after a PD pulse of 40, 70, 120, 250, 500 and 1000 ns while running
+     - 1.673, 1.712, 1.748, 1.755, 1.754 and 1.752 us
+     - 1.015, 1.024, 1.025, 1.025, 1.024 and 1.024 us
      - not run
    * - comparator delay
      - 4.79 ns
      - 3.01 ns
      - 3.88 ns
    * - running current
-     - 166.9 uA
-     - 238.3 uA
-     - 233.2 uA
+     - 170.4 uA
+     - 244.0 uA
+     - 237.2 uA
    * - power-down current
-     - 38.9 nA
-     - 8.9 nA
-     - 382.7 nA
+     - 39.7 nA
+     - 9.0 nA
+     - 387.8 nA
 
-(1) The trim search stopped there with "timestep too small" at code 1 (1.37 us into the run).
-The osc bench at the same crossing with ``--at code=0`` and ``--at code=1`` finished, with
-10.124 and 10.235 MHz. The trim bench that picks by the model was then run at both trim
-crossings (``signoff sim signoff/wake_osc.toml trim --corner ss_cold --at temp=105`` and
-``--corner ff_hot --at temp=-40``), on the circuit with the sensed kick stop and the ramp
-start capacitors. It picks code 31 (9.977 MHz on the transistors, model error 0.024 %) and
-code 0 (10.159 MHz, model error 0.060 %), and finishes at both.
+After every pulse width the first valid period is within 0.005 % of the settled period, and
+after both 20 ns pulses BIAS_READY rises once, with the resistor top at 0.84 (ss, 1.08 V,
+105 C) and 0.81 (ff, 1.32 V, -40 C) of VREF. The width sweep runs the wake_pulse deck with
+the stimulus built for each width. With typical transistors, wcs resistors and bcs
+capacitors (``--corner tt_rwcs_cbcs``) code 16 gives 9.868 MHz, the loop gain is 55.5 dB and
+the margin 64.8 degrees, BIAS_READY comes at 329 ns, the comparator delay is 3.56 ns and the
+running current 182.7 uA. With bcs resistors and wcs capacitors (``--corner tt_rbcs_cwcs``)
+the figures are 10.159 MHz, 54.1 dB, 68.5 degrees, 352 ns, 3.66 ns and 219.7 uA. The trim
+bench was not run at these two.
 
-Both PD-pulse benches give exactly one BIAS_READY rise after each pulse, CLK_VALID low until
-it, and the resistor top at 0.82 (ss, 1.08 V, 105 C) and 0.67 (ff, 1.32 V, -40 C) of VREF
-when it rises. With typical transistors, wcs resistors and bcs capacitors (``--corner
-tt_rwcs_cbcs``) code 16 gives 9.840 MHz, the loop gain is 55.5 dB and the margin 64.8
-degrees, BIAS_READY comes at 375 ns, the comparator delay is 3.56 ns and the running current
-178.8 uA. With bcs resistors and wcs capacitors (``--corner tt_rbcs_cwcs``) the figures are
-10.131 MHz, 54.1 dB, 68.5 degrees, 411 ns, 3.66 ns and 215.0 uA. The trim bench was not run
-at these two.
-
-Every block works at all five crossings, and freq_trimmed and bias_regulation now hold at
-both trim crossings. The trim still needs codes 31 and 0 there, which trim_code_margin does
-not allow (design notes, "Trim centre"), and these cases stand in signoff/pending under
-``crossing:`` keys. At ss, 1.08 V, 105 C BIAS_READY came 30 ns late, the cost of the earlier
-kick taper. The kick stop sensed from the current brings it to 562 ns (``startup`` bench with
-``--at temp=105``, after the table's run).
+Every block works at all five crossings, and freq_trimmed, model_agreement and
+bias_regulation hold at both trim crossings. The trim needs codes 31 and 0 there, which
+trim_code_margin does not allow (design notes, "Trim centre"), and these cases stand in
+signoff/pending under ``crossing:`` keys. The comparator delay misses the plan's 3 ns at
+every crossing, as it does at the three corners.
 
 Layout of osc_core
 ------------------

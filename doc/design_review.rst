@@ -5,7 +5,7 @@ The plan was reviewed before any design work, by reading and hand arithmetic aga
 specification, the locked limits and the kit's model files. A second reading of the plan
 added the cases R2-1 and R2-2, a reading of the first whole circuit added R3-1 to R3-5, and
 a review of the drawn core (a clean-clone CI run, the crossings, and decks that change the
-mode while running) added R4-1 to R4-9.
+mode while running) added R4-1 to R4-9. A PD pulse of 120 ns while running added R5-1.
 Each line gives the failing case, its severity, the fix that
 is now in the design (or the reason for none) and the bench or run that covers it.
 
@@ -213,3 +213,9 @@ is now in the design (or the reason for none) and the bench or run that covers i
      - breaks bias_startup and wake_time
      - The replica is widened by the same factor (9.375 um).
      - ``startup`` and ``wake`` at every corner
+   * - R5-1
+     - A 120 ns PD pulse while running left kick_sense high, so CLK_VALID came 2.64 us
+       after it (ss, 1.08 V, 105 C).
+     - breaks wake_time
+     - PD clears kick_sense, REPL, pre_bias and sense_top.
+     - ``wake_pulse``, and the width sweep at the crossings
