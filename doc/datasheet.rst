@@ -146,7 +146,7 @@ agreement row compares the model with the extracted core. A "not measured" row h
 in this run. The period jitter is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in a transient: the comparator's input noise at the
 threshold and the noise that the legs and VREF put on the ramp are divided by the ramp slope.
-The tables and plots below come from the clean-clone CI run of commit f81f5ac. The table, the plots and the open items are written from one sign-off run
+The tables and plots below come from the clean-clone CI run of commit f1caed5. The table, the plots and the open items are written from one sign-off run
 folder by ``make datasheet RUN=build/signoff/wake_osc COMMIT=<commit of the run>``.
 
 .. include:: datasheet_results.rst

@@ -658,11 +658,14 @@ Terms the model lacks
    ss, 1.08 V, 105 C and code 31 the running resistor top is 299.56 mV against the model's
    299.71 mV (0.05 %). Its mismatch population draws the two leg ratios independently, while
    the legs share their source device in the circuit. The population's 3-sigma spread at
-   code 16 is 1.51 % (2000 draws from sigmas of 30 seeded block runs, model bench at tt),
-   against 3 x 0.399 % = 1.20 % from the transistors' 30 samples (mc bench, CI run of
-   3cce4f4). The block runs give a comparator offset of 1.82 mV sigma, above the comparator
-   bench's 1.32 mV, because they bias the comparators from the converter's VBP and their
-   seeded draws fall on other devices.
+   code 16 is 1.42 % (2000 draws from sigmas of 30 seeded block runs, model bench at tt),
+   against 3 x 0.525 % = 1.58 % from the transistors' 30 samples (mc bench, both in the CI
+   run of f1caed5). The block runs give a comparator offset of 1.65 mV sigma, above the
+   comparator bench's 1.32 mV, because they bias the comparators from the converter's VBP
+   and their seeded draws fall on other devices. The seeded draws move whenever devices are
+   added: the four PD clears in bias_start took the transistors' spread from 0.449 % to
+   0.525 % sigma/mean and the model's from 1.51 % to 1.42 % 3-sigma (CI runs of f81f5ac and
+   f1caed5).
 
 Vectors named like nodes
    The first core run took its ramp time into a vector named ramp1. ngspice keeps node
@@ -681,7 +684,7 @@ Icarus 13 limits
 
 Trimmed temperature
    After one trim at 27 C the model moves by 2.26 % at tt, 2.48 % at ss and 2.66 % at ff
-   over -40 to 105 C (model bench, CI run of f81f5ac), against the stretch row's 1.5 %. The frequency falls steadily with temperature, about -340 ppm/K, the same
+   over -40 to 105 C (model bench, CI run of f1caed5), against the stretch row's 1.5 %. The frequency falls steadily with temperature, about -340 ppm/K, the same
    coefficient as in the drift breakdown above.
 
 Period jitter

@@ -45,7 +45,7 @@ the preamplifier's gain of about 140 hides.
 The comparators, timing capacitors, reset switches and VREF decoupling (osc_core) are drawn
 in Magic, and every whole-circuit figure below runs on that extracted layout (capacitance
 only), with the other cells as schematics. The figures come from the clean-clone CI run of
-commit f81f5ac (`.ci/run`, which runs `signoff run` on signoff/wake_osc.toml and
+commit f1caed5 (`.ci/run`, which runs `signoff run` on signoff/wake_osc.toml and
 signoff/osc_core.toml); its own table is build/signoff/wake_osc/spec/table.md, and
 doc/datasheet.rst gives every row with its source. Corners: tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 105 C, bcs). Rows that
@@ -55,17 +55,19 @@ are not met stand in `signoff/pending`.
 |---|---|---|---|---|---|
 | Frequency at code 16, before trim | 9.5 to 10.5 MHz at tt | 9.923 MHz | | | osc |
 | Frequency at the code the model picks (code, step from the model) | 9.8 to 10.2 MHz | 10.054 MHz (17, 1.31 %) | 9.952 MHz (28, 1.56 %) | 9.968 MHz (3, 1.24 %) | trim |
-| Model against transistors at the picked code | at most 1 % | 0.011 % | 0.003 % | 0.049 % | trim |
+| Model against transistors at the picked code | at most 1 % | 0.012 % | 0.003 % | 0.049 % | trim |
 | Drift at code 16 over 1.08 to 1.32 V and -40 to 105 C | at most 4 % | 3.23 % (1) | 3.40 % (1) | 3.12 % (1) | drift |
 | PD release to CLK_VALID | at most 2 us | 1.31 us | 1.57 us | 1.15 us | wake |
-| First valid period against settled | at most 2 % | 0.0007 % | 0.0011 % | 0.0012 % | wake |
-| End of a 20 ns PD pulse while running to CLK_VALID | at most 2 us | 1.51 us | 1.53 us | 1.63 us | wake |
-| End of a 20 ns PD pulse during a wake-up to CLK_VALID | at most 2 us | 1.51 us | 1.53 us | 1.63 us | wake_mid |
-| BIAS_READY rises after each PD pulse | exactly 1 | 1 | 1 | 1 | wake, wake_mid |
-| Resistor top over VREF when BIAS_READY rises after a pulse | at least 0.5 | 0.83 | 1.02 | 0.62 | wake, wake_mid |
+| First valid period against settled | at most 2 % | 0.0013 % | 0.0017 % | 0.0024 % | wake |
+| End of a 20 ns PD pulse while running to CLK_VALID | at most 2 us | 1.22 us | 1.49 us | 1.20 us | wake |
+| End of a 20 ns PD pulse during a wake-up to CLK_VALID | at most 2 us | 1.22 us | 1.49 us | 1.18 us | wake_mid |
+| End of a 120 ns PD pulse while running to CLK_VALID | at most 2 us | 1.31 us | 1.57 us | 1.16 us | wake_pulse |
+| First valid period after the 120 ns pulse against settled | at most 2 % | 0.0017 % | 0.0003 % | 0.0004 % | wake_pulse |
+| BIAS_READY rises after each 20 ns PD pulse | exactly 1 | 1 | 1 | 1 | wake, wake_mid |
+| Resistor top over VREF when BIAS_READY rises after a 20 ns pulse | at least 0.5 | 0.87 | 1.02 | 0.65 | wake, wake_mid |
 | Running supply current | at most 250 uA at tt | 199.2 uA | | | osc |
-| Power-down current | at most 500 nA at ff_hot | | | 445.7 nA | pd |
-| PD release to BIAS_READY, worst of codes 0, 16, 31 | at most 600 ns | 340 ns | 445 ns | 301 ns | startup |
+| Power-down current | at most 500 nA at ff_hot | | | 446.0 nA | pd |
+| PD release to BIAS_READY, worst of codes 0, 16, 31 | at most 600 ns | 340 ns | 445 ns | 298 ns | startup |
 | Resistor top 1 us after release, worst code | 290 to 310 mV | 299.8 mV | 299.8 mV | 299.7 mV | startup |
 | V-to-I phase margin, worst of codes 0, 16, 31 | at least 60 deg | 66.7 deg | 64.3 deg | 68.6 deg | vi_loop |
 | V-to-I loop gain, worst of codes 0, 16, 31 | at least 50 dB (plan) | 54.8 dB | 55.7 dB | 51.8 dB | vi_loop |
@@ -73,8 +75,8 @@ are not met stand in `signoff/pending`.
 | Comparator delay on the core's ramp | at most 3 ns (plan) | 3.61 ns (out of reach) | 3.91 ns (out of reach) | 3.80 ns (out of reach) | comparator |
 | Ramp start after the reset switch opens | -1 to 1 mV (plan) | -0.19 mV | -0.004 mV | -0.42 mV | core |
 | Supply ramp from 0 V in 1 us, BIAS_READY rises | exactly once | 1 | 1 | 1 | supply_ramp |
-| Mismatch, sigma/mean of frequency | at most 0.667 % | 0.449 % | | | mc |
-| Mismatch, duty cycle of every sample | 47 to 53 % | 49.77 to 50.31 % | | | mc |
+| Mismatch, sigma/mean of frequency | at most 0.667 % | 0.525 % | | | mc |
+| Mismatch, duty cycle of every sample | 47 to 53 % | 49.71 to 50.44 % | | | mc |
 | Sequencer bench, failures and checks (Icarus, around the model) | 0 failures, 20 checks or more | 0 of 450 | | | sequencer_tb |
 | Sequencer through the stock OpenROAD flow: violations, setup and hold slack | 0, at least 0 ns | 0, 8.789 ns, 0.130 ns | | | flow |
 | Sequencer leakage (slow library) | stretch | 25.7 nW | | | flow |
@@ -88,7 +90,7 @@ The comparator figures are from its schematic on the comparator bench, since the
 sits inside the drawn core. The ramp start comes from the core bench on the extracted core.
 The trim bench runs the model's block simulations at its corner, lets the model pick the code
 nearest 10 MHz and then runs the whole macro at that code. The model bench's mismatch
-population gives a 3-sigma spread of 1.51 % at code 16, beside 3 x 0.449 % = 1.35 % from the
+population gives a 3-sigma spread of 1.42 % at code 16, beside 3 x 0.525 % = 1.58 % from the
 transistors' 30 samples. osc_core alone is signed off by `signoff run signoff/osc_core.toml`
 (kind analog): zero DRC errors, an LVS match, and each comparator's trip point on a slow ramp
 within 3 mV of VREF on the extracted layout, in the same CI run. All four planted faults are
@@ -97,16 +99,17 @@ trim table exceeds 1.7 %), the count that ends one edge early, and the layout fa
 osc_core. The crossings of process, supply and temperature are in the design notes
 ("Crossings").
 
-The clean-clone run of `time bash .ci/run` on commit f81f5ac (8 cores, empty HOME) took
-21 min 23 s of wall time and 114.6 CPU-minutes of user time, and ended SIGNOFF PASS for
-osc_core and SIGNOFF OPEN for wake_osc (39 of 41 spec items, the two comparator rows out of
+The clean-clone run of `time bash .ci/run` on commit f1caed5 (8 cores, empty HOME) took
+20 min 17 s of wall time and 116.0 CPU-minutes of user time, and ended SIGNOFF PASS for
+osc_core and SIGNOFF OPEN for wake_osc (41 of 43 spec items, the two comparator rows out of
 reach after three recorded attempts, all three of its faults caught). Its longest bench run
-was the model bench at tt, 7.2 minutes against a 25-minute time-out, and every bench finished
-within half of its time-out (drift 4.9 of 30 minutes, wake 3.3 of 13, trim 2.8 of 20,
-startup 1.9 of 5, wake_mid 1.8 of 8, supply_ramp 1.6 of 5, osc 1.5 of 6, flow 1.3 of 8, one
-mc sample 1.1 of 5, jitter 0.2 of 2). On 2 cores the same work should take about an hour,
+was the model bench at tt, 6.3 minutes against a 25-minute time-out, and every bench finished
+within half of its time-out (drift 4.8 of 30 minutes, wake_pulse 3.3 of 12, wake 3.0 of 13,
+trim 2.7 of 20, startup 1.8 of 5, wake_mid 1.7 of 8, osc 1.5 of 6, supply_ramp 1.5 of 5,
+flow 1.3 of 8, one mc sample 1.0 of 5, jitter 0.2 of 2). These times are read from the first
+and last file times of each run folder. On 2 cores the same work should take about an hour,
 from its CPU time; that was not run. After that run only documents, the datasheet's plots and
-tables, the caption of one plot in its script and the reason text of two pending rows changed.
+tables and the reason text of two pending rows changed.
 
 ![osc_core layout](doc/osc_core_layout.png)
 
@@ -128,7 +131,7 @@ make layout-png  # doc/osc_core_layout.png with KLayout's Python module ($PYTHON
 make sequencer-tb  # the sequencer's self-checking bench around the model, in Icarus
 make flow    # the sequencer through the stock OpenROAD flow, slack, violations and leakage
 make datasheet RUN=build/signoff/wake_osc COMMIT=<commit of that run>  # plots and tables of doc/datasheet.rst
-tclsh scripts/crossings.tcl  # block benches at the crossings, outside CI
+tclsh scripts/crossings.tcl  # block benches and the PD pulse width sweep at the crossings, outside CI
 ```
 
 `make plots` and `make datasheet` install matplotlib and NumPy from PyPI into a venv under
