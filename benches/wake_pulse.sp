@@ -6,9 +6,8 @@ wake_osc PD pulse of 120 ns while running: end of the pulse to CLK_VALID and the
 .param code=16
 
 * Sequencer and stimulus in one Icarus run. The stimulus releases PD at 200 ns
-* and gives a 120 ns PD pulse two periods after CLK_VALID. That is long enough
-* for the V-to-I loop to lose its current, while the detectors and the kick
-* see a state that a long power-down never leaves.
+* and gives a 120 ns PD pulse two periods after CLK_VALID, long enough for the
+* V-to-I loop to lose its current.
 ainputs [%vd(clk_out 0) %vd(bias_ready 0) %vd(pd 0)] [clk_d ready_d pd_d] bench_in
 .model bench_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 abench [clk_d ready_d pd_d] [valid_d pd_n_d] bench_rtl
