@@ -423,34 +423,35 @@ Kick stop sensed from the current
    rising with one copy).
 
 Kick stop held through a PD pulse
-   A 120 ns PD pulse while running gave CLK_VALID 2.64 us after the pulse at ss, 1.08 V,
-   105 C and 2.03 us at ff_hot (``wake_pulse`` bench, extracted core, before the fix).
-   kick_sense, the gate of MKT, had no PD switch. In power-down MSK is off and the node
-   drains only through RKS from MKT's 80 um2 gate, which takes a few hundred ns, so at the
-   end of the pulse it still sat at 0.71 V (ss, 1.08 V, 105 C) and 0.82 V (ff_hot), against
-   0 V after a long power-down. MKT then tied kick_gate to kick_src at the release, the
-   kick barely ran, and the OTA slewed VP on its own, so BIAS_READY came 1.0 to 1.4 us after
-   the pulse instead of 0.3 to 0.55 us. The 20 ns pulses of the wake and wake_mid benches are
-   too short for the loop to lose its current, and every other bench starts from a long
-   power-down, so none of them showed it. REPL (0.24 and 0.12 V against 0.01 V, held by the
-   MF diode and the pre-bias), pre_bias (0.66 and 0.65 V against 0.34 and 0.40 V) and the
-   sense taps were also left above their power-down level (scratch copies of the
-   ``wake_pulse`` deck with every bias_start node saved).
+   A 120 ns PD pulse while running gave CLK_VALID 2.64 us after the pulse at ss, 1.08 V, 105
+   C and 2.03 us at ff_hot (``signoff sim`` of the ``wake_pulse`` bench on c1c2243, before
+   the fix, extracted core). kick_sense, the gate of MKT, had no PD switch. In power-down MSK
+   is off and the node drains only through RKS from MKT's 80 um2 gate, which takes a few
+   hundred ns, so at the end of the pulse it still sat at 0.71 V (ss, 1.08 V, 105 C) and 0.82
+   V (ff_hot), against 0 V after a long power-down. MKT then tied kick_gate to kick_src at
+   the release, the kick barely ran, and the OTA slewed VP on its own, so BIAS_READY came 1.0
+   to 1.4 us after the pulse instead of 0.3 to 0.55 us. The 20 ns pulses of the wake and
+   wake_mid benches are too short for the loop to lose its current, and every other bench
+   starts from a long power-down, so none of them showed it. REPL (0.24 and 0.12 V against
+   0.01 V, held by the MF diode and the pre-bias), pre_bias (0.66 and 0.65 V against 0.34 and
+   0.40 V) and the sense taps were also left above their power-down level (scratch copies, on
+   c1c2243, of the ``wake_pulse`` deck with every bias_start node saved).
 
    A minimum-length NMOS on PD now clears each of these nodes: 1 um on kick_sense (MKSR) and
    0.3 um on REPL (MRPD), pre_bias (MPBD) and sense_top (MSTR), which clears sense_tap
    through RS1. Every other path into these nodes is off in power-down, so there is no new
-   static current (``pd`` bench at ff_hot: 446.0 nA against 445.7 nA before). At the end of
-   a 20 ns pulse kick_sense and both sense taps are within 5 mV of ground, REPL is at 0.01
-   to 0.05 V and pre_bias at 0.03 to 0.15 V, at ss, 1.08 V, 105 C, at ff_hot and at ff,
-   1.32 V, -40 C, and MPBS lifts pre_bias to VDD within 5 ns of the release (scratch copies
-   of the ``wake_pulse`` deck with the stimulus built for 20 ns). Without MSTR the sense taps
-   were still at 0.39 and 0.41 V at the end of a 20 ns pulse at ss, 1.08 V, 105 C, close to
-   MRD1's threshold, although the wake times were the same within 6 ns. VP and VBP are left
-   to MUP and MUB, which take about 100 ns, so after a 20 ns pulse VP has risen only part of
-   the way (from 0.50 to 0.65 V at ss, 1.08 V, 105 C, from 0.82 to 1.13 V at ff_hot). The
-   kick starts from there, and CLK_VALID then follows every pulse width about as it follows
-   a long power-down (table in "Crossings").
+   static current (``pd`` bench at ff_hot, extracted core: 446.0 nA in the CI run of f1caed5
+   against 445.7 nA in that of f81f5ac). At the end of a 20 ns pulse kick_sense and both
+   sense taps are within 5 mV of ground, REPL is at 0.01 to 0.05 V and pre_bias at 0.03 to
+   0.15 V, at ss, 1.08 V, 105 C, at ff_hot and at ff, 1.32 V, -40 C, and MPBS lifts pre_bias
+   to VDD within 5 ns of the release (scratch copies of the ``wake_pulse`` deck with the
+   bias_start of 1d00973, the extracted core and the stimulus built for 20 ns). Without MSTR
+   the sense taps were still at 0.39 and 0.41 V at the end of a 20 ns pulse at ss, 1.08 V,
+   105 C, close to MRD1's threshold, although the wake times were the same within 6 ns. VP
+   and VBP are left to MUP and MUB, which take about 100 ns, so after a 20 ns pulse VP has
+   risen only part of the way (from 0.50 to 0.65 V at ss, 1.08 V, 105 C, from 0.82 to 1.13 V
+   at ff_hot). The kick starts from there, and CLK_VALID then follows every pulse width about
+   as it follows a long power-down (table in "Crossings").
 
 Trim centre
    A 5-bit linear trim spans R0 / R31 = 1 + 31 R_u / R31. With R_u at 1.45 % of R16, R31 is
