@@ -33,8 +33,10 @@ and asserts BIAS_READY once the loop carries its current. Until then the latch i
 CLK_OUT low, and the first CLK_OUT rise comes about half a period after BIAS_READY. A
 SystemVerilog sequencer passes BIAS_READY through two synchroniser flops clocked by CLK_OUT,
 counts 8 more rising edges and asserts CLK_VALID. PD or a low BIAS_READY clears it at once.
-If VREF is lost while running, the loop loses its current, BIAS_READY falls and CLK_VALID
-goes low with it.
+CLK_VALID does not monitor VREF. After VREF is lost while running, CLK_OUT runs fast
+(periods down to 16 ns) for about 0.3 us and then stays high, and BIAS_READY and CLK_VALID
+fall only after a delay of up to 1.27 us (wake testbench, ff_hot, extracted core, CI run of
+f1caed5). A loss of VREF shorter than that delay may not lower them at all.
 
 The frequency is set with the 5-bit TRIM code, which shorts binary-weighted sections of the
 resistor. Code 16 is nominal and a higher code is faster. Near the codes that bring each
@@ -87,7 +89,9 @@ wake_pulse testbench checks the time to CLK_VALID and the first valid period aft
 pulse while running. Pulses of 40 ns to 1 us while running were also run outside CI, at ss,
 1.08 V, 105 C (CLK_VALID 1.67 to 1.76 us after the pulse) and at ff, 1.32 V, -40 C (1.01 to
 1.03 us), on the extracted core (design notes, "Crossings").
-TRIM is static and must be set before PD is released.
+TRIM is static and must be set before PD is released. Hold PD high until VDD is within 1.08
+to 1.32 V. With PD low during a slow supply ramp, CLK_VALID can rise before the supply is in
+range, while the frequency is still far from its final value.
 
 Operating conditions
 --------------------

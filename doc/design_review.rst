@@ -5,9 +5,10 @@ The plan was reviewed before any design work, by reading and hand arithmetic aga
 specification, the locked limits and the kit's model files. A second reading of the plan
 added the cases R2-1 and R2-2, a reading of the first whole circuit added R3-1 to R3-5, and
 a review of the drawn core (a clean-clone CI run, the crossings, and decks that change the
-mode while running) added R4-1 to R4-9. A PD pulse of 120 ns while running added R5-1.
-Each line gives the failing case, its severity, the fix that
-is now in the design (or the reason for none) and the bench or run that covers it.
+mode while running) added R4-1 to R4-9. A PD pulse of 120 ns while running added R5-1, and
+a loss of VREF while running and PD low through a slow supply ramp added R5-2. Each line
+gives the failing case, its severity, the fix that is now in the design (or the reason for
+none) and the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +220,9 @@ is now in the design (or the reason for none) and the bench or run that covers i
      - breaks wake_time
      - PD clears kick_sense, REPL, pre_bias and sense_top.
      - ``wake_pulse``, and the width sweep at the crossings
+   * - R5-2
+     - After VREF is lost, CLK_VALID stays high up to 1.27 us (ff_hot), CLK_OUT fast.
+       With PD low, a slow ramp raises it below 1.08 V.
+     - misleads users
+     - Datasheet states both; PD high through ramps.
+     - ``wake``; ramp not simulated

@@ -34,7 +34,7 @@ the preamplifier's gain of about 140 hides.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREF | analog in | 0.3 V from a source of up to 10 kohm, loaded only by gates |
-| PD | digital in | power-down, active high, shortest pulse 20 ns |
+| PD | digital in | power-down, active high, shortest pulse 20 ns; hold high until VDD is within 1.08 to 1.32 V |
 | TRIM[4:0] | digital in, static | frequency trim, binary, code 16 nominal, a higher code is faster |
 | CLK_OUT | digital out | clock into 100 fF, low in power-down and until BIAS_READY |
 | BIAS_READY | digital out | the V-to-I loop carries its current, low in power-down |
