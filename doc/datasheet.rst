@@ -36,7 +36,7 @@ counts 8 more rising edges and asserts CLK_VALID. PD or a low BIAS_READY clears 
 CLK_VALID does not monitor VREF. After VREF is lost while running, CLK_OUT runs fast
 (periods down to 16 ns) for about 0.3 us and then stays high, and BIAS_READY and CLK_VALID
 fall only after a delay of up to 1.27 us (wake testbench, ff_hot, extracted core, CI run of
-f1caed5). A loss of VREF shorter than that delay may not lower them at all.
+ace2a60). A loss of VREF shorter than that delay may not lower them at all.
 
 The frequency is set with the 5-bit TRIM code, which shorts binary-weighted sections of the
 resistor. Code 16 is nominal and a higher code is faster. Near the codes that bring each
@@ -150,7 +150,7 @@ agreement row compares the model with the extracted core. A "not measured" row h
 in this run. The period jitter is an estimate from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in a transient: the comparator's input noise at the
 threshold and the noise that the legs and VREF put on the ramp are divided by the ramp slope.
-The tables and plots below come from the clean-clone CI run of commit f1caed5. The table, the plots and the open items are written from one sign-off run
+The tables and plots below come from the clean-clone CI run of commit ace2a60. The table, the plots and the open items are written from one sign-off run
 folder by ``make datasheet RUN=build/signoff/wake_osc COMMIT=<commit of the run>``.
 
 .. include:: datasheet_results.rst

@@ -45,7 +45,7 @@ the preamplifier's gain of about 140 hides.
 The comparators, timing capacitors, reset switches and VREF decoupling (osc_core) are drawn
 in Magic, and every whole-circuit figure below runs on that extracted layout (capacitance
 only), with the other cells as schematics. The figures come from the clean-clone CI run of
-commit f1caed5 (`.ci/run`, which runs `signoff run` on signoff/wake_osc.toml and
+commit ace2a60 (`.ci/run`, which runs `signoff run` on signoff/wake_osc.toml and
 signoff/osc_core.toml); its own table is build/signoff/wake_osc/spec/table.md, and
 doc/datasheet.rst gives every row with its source. Corners: tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 105 C, bcs). Rows that
@@ -99,17 +99,17 @@ trim table exceeds 1.7 %), the count that ends one edge early, and the layout fa
 osc_core. The crossings of process, supply and temperature are in the design notes
 ("Crossings").
 
-The clean-clone run of `time bash .ci/run` on commit f1caed5 (8 cores, empty HOME) took
-20 min 17 s of wall time and 116.0 CPU-minutes of user time, and ended SIGNOFF PASS for
+The clean-clone run of `time bash .ci/run` on commit ace2a60 (8 cores, empty HOME) took
+19 min 22 s of wall time and 113.0 CPU-minutes of user time, and ended SIGNOFF PASS for
 osc_core and SIGNOFF OPEN for wake_osc (41 of 43 spec items, the two comparator rows out of
 reach after three recorded attempts, all three of its faults caught). Its longest bench run
 was the model bench at tt, 6.3 minutes against a 25-minute time-out, and every bench finished
-within half of its time-out (drift 4.8 of 30 minutes, wake_pulse 3.3 of 12, wake 3.0 of 13,
-trim 2.7 of 20, startup 1.8 of 5, wake_mid 1.7 of 8, osc 1.5 of 6, supply_ramp 1.5 of 5,
-flow 1.3 of 8, one mc sample 1.0 of 5, jitter 0.2 of 2). These times are read from the first
+within half of its time-out (drift 4.5 of 30 minutes, wake_pulse 3.0 of 12, wake 3.0 of 13,
+trim 2.6 of 20, startup 1.8 of 5, wake_mid 1.6 of 8, supply_ramp 1.6 of 5, osc 1.4 of 6,
+flow 1.3 of 8, one mc sample 0.9 of 5, jitter 0.2 of 2). These times are read from the first
 and last file times of each run folder. On 2 cores the same work should take about an hour,
-from its CPU time; that was not run. After that run only documents, the datasheet's plots and
-tables and the reason text of two pending rows changed.
+from its CPU time; that was not run. After that run only the datasheet's generated tables and
+plot captions, which name the run, and this paragraph changed.
 
 ![osc_core layout](doc/osc_core_layout.png)
 
